@@ -2,9 +2,10 @@
 
 .include ../cells/hs_doubler.spice
 
-* supply ramp
+* supply ramp, the doubler on a source of its own for its energy
 VDD vdd 0 pwl(0 0 1n {vdd})
 VSS vss 0 0
+Vdut vdd_dut vdd 0
 
 * stimulus
 * Widths are 2.5 ns + 5 ns * frac(k * 0.618034), k = 1 to 24, so that their phases
@@ -116,7 +117,7 @@ XSRC1 stim_b stim vdd vss sg13g2_buf_1
 XSRC2 in stim_b vdd vdd vss sg13g2_and2_1
 
 * doubler
-XDUT in out vdd vss hs_doubler
+XDUT in out vdd_dut vss hs_doubler
 
 * load, one inverter and one gate input
 XLOAD1 out_b out vdd vss sg13g2_inv_1
@@ -126,59 +127,44 @@ XLOAD2 out_c out vdd vdd vss sg13g2_and2_1
 CIN in vss 3f
 COUT out vss 5f
 
-* widths
-.meas tran win1 trig v(in) val={vdd/2} rise=1 td=23n targ v(in) val={vdd/2} fall=1 td=23n
-.meas tran win2 trig v(in) val={vdd/2} rise=2 td=23n targ v(in) val={vdd/2} fall=2 td=23n
-.meas tran win3 trig v(in) val={vdd/2} rise=3 td=23n targ v(in) val={vdd/2} fall=3 td=23n
-.meas tran win4 trig v(in) val={vdd/2} rise=4 td=23n targ v(in) val={vdd/2} fall=4 td=23n
-.meas tran win5 trig v(in) val={vdd/2} rise=5 td=23n targ v(in) val={vdd/2} fall=5 td=23n
-.meas tran win6 trig v(in) val={vdd/2} rise=6 td=23n targ v(in) val={vdd/2} fall=6 td=23n
-.meas tran win7 trig v(in) val={vdd/2} rise=7 td=23n targ v(in) val={vdd/2} fall=7 td=23n
-.meas tran win8 trig v(in) val={vdd/2} rise=8 td=23n targ v(in) val={vdd/2} fall=8 td=23n
-.meas tran win9 trig v(in) val={vdd/2} rise=9 td=23n targ v(in) val={vdd/2} fall=9 td=23n
-.meas tran win10 trig v(in) val={vdd/2} rise=10 td=23n targ v(in) val={vdd/2} fall=10 td=23n
-.meas tran win11 trig v(in) val={vdd/2} rise=11 td=23n targ v(in) val={vdd/2} fall=11 td=23n
-.meas tran win12 trig v(in) val={vdd/2} rise=12 td=23n targ v(in) val={vdd/2} fall=12 td=23n
-.meas tran win13 trig v(in) val={vdd/2} rise=13 td=23n targ v(in) val={vdd/2} fall=13 td=23n
-.meas tran win14 trig v(in) val={vdd/2} rise=14 td=23n targ v(in) val={vdd/2} fall=14 td=23n
-.meas tran win15 trig v(in) val={vdd/2} rise=15 td=23n targ v(in) val={vdd/2} fall=15 td=23n
-.meas tran win16 trig v(in) val={vdd/2} rise=16 td=23n targ v(in) val={vdd/2} fall=16 td=23n
-.meas tran win17 trig v(in) val={vdd/2} rise=17 td=23n targ v(in) val={vdd/2} fall=17 td=23n
-.meas tran win18 trig v(in) val={vdd/2} rise=18 td=23n targ v(in) val={vdd/2} fall=18 td=23n
-.meas tran win19 trig v(in) val={vdd/2} rise=19 td=23n targ v(in) val={vdd/2} fall=19 td=23n
-.meas tran win20 trig v(in) val={vdd/2} rise=20 td=23n targ v(in) val={vdd/2} fall=20 td=23n
-.meas tran win21 trig v(in) val={vdd/2} rise=21 td=23n targ v(in) val={vdd/2} fall=21 td=23n
-.meas tran win22 trig v(in) val={vdd/2} rise=22 td=23n targ v(in) val={vdd/2} fall=22 td=23n
-.meas tran win23 trig v(in) val={vdd/2} rise=23 td=23n targ v(in) val={vdd/2} fall=23 td=23n
-.meas tran win24 trig v(in) val={vdd/2} rise=24 td=23n targ v(in) val={vdd/2} fall=24 td=23n
-.meas tran wout1 trig v(out) val={vdd/2} rise=1 td=23n targ v(out) val={vdd/2} fall=1 td=23n
-.meas tran wout2 trig v(out) val={vdd/2} rise=2 td=23n targ v(out) val={vdd/2} fall=2 td=23n
-.meas tran wout3 trig v(out) val={vdd/2} rise=3 td=23n targ v(out) val={vdd/2} fall=3 td=23n
-.meas tran wout4 trig v(out) val={vdd/2} rise=4 td=23n targ v(out) val={vdd/2} fall=4 td=23n
-.meas tran wout5 trig v(out) val={vdd/2} rise=5 td=23n targ v(out) val={vdd/2} fall=5 td=23n
-.meas tran wout6 trig v(out) val={vdd/2} rise=6 td=23n targ v(out) val={vdd/2} fall=6 td=23n
-.meas tran wout7 trig v(out) val={vdd/2} rise=7 td=23n targ v(out) val={vdd/2} fall=7 td=23n
-.meas tran wout8 trig v(out) val={vdd/2} rise=8 td=23n targ v(out) val={vdd/2} fall=8 td=23n
-.meas tran wout9 trig v(out) val={vdd/2} rise=9 td=23n targ v(out) val={vdd/2} fall=9 td=23n
-.meas tran wout10 trig v(out) val={vdd/2} rise=10 td=23n targ v(out) val={vdd/2} fall=10 td=23n
-.meas tran wout11 trig v(out) val={vdd/2} rise=11 td=23n targ v(out) val={vdd/2} fall=11 td=23n
-.meas tran wout12 trig v(out) val={vdd/2} rise=12 td=23n targ v(out) val={vdd/2} fall=12 td=23n
-.meas tran wout13 trig v(out) val={vdd/2} rise=13 td=23n targ v(out) val={vdd/2} fall=13 td=23n
-.meas tran wout14 trig v(out) val={vdd/2} rise=14 td=23n targ v(out) val={vdd/2} fall=14 td=23n
-.meas tran wout15 trig v(out) val={vdd/2} rise=15 td=23n targ v(out) val={vdd/2} fall=15 td=23n
-.meas tran wout16 trig v(out) val={vdd/2} rise=16 td=23n targ v(out) val={vdd/2} fall=16 td=23n
-.meas tran wout17 trig v(out) val={vdd/2} rise=17 td=23n targ v(out) val={vdd/2} fall=17 td=23n
-.meas tran wout18 trig v(out) val={vdd/2} rise=18 td=23n targ v(out) val={vdd/2} fall=18 td=23n
-.meas tran wout19 trig v(out) val={vdd/2} rise=19 td=23n targ v(out) val={vdd/2} fall=19 td=23n
-.meas tran wout20 trig v(out) val={vdd/2} rise=20 td=23n targ v(out) val={vdd/2} fall=20 td=23n
-.meas tran wout21 trig v(out) val={vdd/2} rise=21 td=23n targ v(out) val={vdd/2} fall=21 td=23n
-.meas tran wout22 trig v(out) val={vdd/2} rise=22 td=23n targ v(out) val={vdd/2} fall=22 td=23n
-.meas tran wout23 trig v(out) val={vdd/2} rise=23 td=23n targ v(out) val={vdd/2} fall=23 td=23n
-.meas tran wout24 trig v(out) val={vdd/2} rise=24 td=23n targ v(out) val={vdd/2} fall=24 td=23n
+.control
+set num_threads=1
+save v(vdd) v(in) v(out) v(xdut.far) i(vdut)
+tran 50p 343.6n
+meas tran vsup find v(vdd) at=20n
+let half = vsup / 2
 
-* span, allowed to fail where the 12 ns pulse stops short of the far end
-.meas tran span_s trig v(in) val={vdd/2} rise=25 td=23n targ v(xdut.far) val={vdd/2} rise=1 td=300n
-.meas tran span_ns param='span_s*1e9'
+* widths, and the doubler's energy from each rising input edge to the next
+* A measure that fails keeps its old value, so each is cleared first and checked.
+let k = 1
+while k le 24
+  let win = 0
+  let wout = 0
+  let tstart = 0
+  let tnext = 0
+  meas tran win trig v(in) val=$&half rise=$&k td=23n targ v(in) val=$&half fall=$&k td=23n
+  meas tran wout trig v(out) val=$&half rise=$&k td=23n targ v(out) val=$&half fall=$&k td=23n
+  meas tran tstart when v(in)=$&half rise=$&k td=23n
+  let knext = k + 1
+  meas tran tnext when v(in)=$&half rise=$&knext td=23n
+  if win le 0 or wout le 0 or tnext le tstart
+    echo "error: pulse $&k was not measured"
+  end
+  let opening = tstart - 0.5n
+  let closing = tnext - 0.5n
+  meas tran charge integ i(vdut) from=$&opening to=$&closing
+  let energy = -charge * vsup * 1e12
+  echo "win$&k = $&win"
+  echo "wout$&k = $&wout"
+  echo "energy$&k = $&energy"
+  let k = k + 1
+end
 
-.save v(in) v(out) v(xdut.far)
-.tran 50p 343.6n
+* span, only where the 12 ns pulse reaches the far end (the fast corner)
+let farthest = vecmax(v(xdut.far) * (time gt 300n))
+if farthest gt half
+  meas tran span_s trig v(in) val=$&half rise=25 td=23n targ v(xdut.far) val=$&half rise=1 td=300n
+  let span_ns = span_s * 1e9
+  echo "span_ns = $&span_ns"
+end
+.endc

@@ -8,7 +8,7 @@ import numpy as np
 
 COUNT = 24
 GOLDEN = 0.6180339887
-LINE = re.compile(r"^\s*(win|wout)(\d+)\s*=\s*(\S+)", re.MULTILINE)
+LINE = re.compile(r"^\s*(win|wout|energy)(\d+)\s*=\s*(\S+)", re.MULTILINE)
 
 
 def bench_widths(count=COUNT):
@@ -31,12 +31,12 @@ def fit(width_in, width_out):
     return gain, offset, float(np.sqrt(np.mean(residual**2)))
 
 
-def read_widths(path, count=COUNT):
-    """Input and output widths (seconds) from a run log, index 1 to count, each exactly once."""
+def read_record(path, count=COUNT):
+    """Input and output widths (seconds) and pulse energies (pJ) from a run log, index 1 to count, each once."""
     with open(path) as log:
         text = log.read()
 
-    found = {"win": {}, "wout": {}}
+    found = {"win": {}, "wout": {}, "energy": {}}
     for name, index, value in LINE.findall(text):
         index = int(index)
         if index in found[name]:
@@ -53,11 +53,18 @@ def read_widths(path, count=COUNT):
         if missing or extra:
             raise ValueError(f"{path}: {name} missing {missing}, unexpected {extra}")
 
-    width_in = np.array([found["win"][k] for k in range(1, count + 1)])
-    width_out = np.array([found["wout"][k] for k in range(1, count + 1)])
-    if np.any(width_in <= 0) or np.any(width_out <= 0):
+    record = {name: np.array([values[k] for k in range(1, count + 1)]) for name, values in found.items()}
+    if np.any(record["win"] <= 0) or np.any(record["wout"] <= 0):
         raise ValueError(f"{path}: a width is zero or negative")
-    return width_in, width_out
+    if np.any(record["energy"] <= 0):
+        raise ValueError(f"{path}: a pulse energy is zero or negative")
+    return record
+
+
+def read_widths(path, count=COUNT):
+    """Input and output widths (seconds) from a run log."""
+    record = read_record(path, count)
+    return record["win"], record["wout"]
 
 
 def main(argv=None):
@@ -69,10 +76,16 @@ def main(argv=None):
     else:
         raise SystemExit("give a run log, or set SIGNOFF_DIR")
 
-    gain, offset, residual = fit(*read_widths(path))
+    record = read_record(path)
+    gain, offset, residual = fit(record["win"], record["wout"])
     print(f"gain = {gain:.5f}")
     print(f"residual_ps = {residual * 1e12:.3f}")
     print(f"offset_ns = {offset * 1e9:.4f}")
+
+    # energy of one doubling, a fixed part and a part that grows with the residue
+    per_second, fixed, _ = fit(record["win"], record["energy"])
+    print(f"energy_fixed_pj = {fixed:.4f}")
+    print(f"energy_per_ns_pj = {per_second * 1e-9:.4f}")
     return 0
 
 

@@ -6,12 +6,13 @@ from hemistep import doubler_fit
 WIDTHS = doubler_fit.bench_widths()
 
 
-def write_log(path, width_in, width_out, extra=""):
+def write_log(path, width_in, width_out, extra="", fixed_pj=0.8, per_ns_pj=0.116):
+    """A run log as the doubler bench prints it, with each pulse's energy from a known split."""
     lines = ["Circuit: * doubler", ""]
-    for k, value in enumerate(width_in, start=1):
-        lines.append(f"win{k}                =  {value:.9e} targ=  1.0e-07 trig=  9.0e-08")
-    for k, value in enumerate(width_out, start=1):
-        lines.append(f"wout{k}               =  {value:.9e} targ=  1.1e-07 trig=  9.0e-08")
+    for k, (value_in, value_out) in enumerate(zip(width_in, width_out), start=1):
+        energy = fixed_pj + per_ns_pj * value_in * 1e9
+        lines += [f"win                 =  {value_in:.9e} targ=  1.0e-07 trig=  9.0e-08",
+                  f"win{k} = {value_in:.9e}", f"wout{k} = {value_out:.9e}", f"energy{k} = {energy:.6e}"]
     path.write_text("\n".join(lines) + "\n" + extra)
     return path
 
@@ -64,6 +65,30 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain"]) == pytest.approx(1.9, abs=1e-4)
     assert float(printed["residual_ps"]) < 1e-3
+    assert float(printed["energy_fixed_pj"]) == pytest.approx(0.8, abs=1e-3)
+    assert float(printed["energy_per_ns_pj"]) == pytest.approx(0.116, abs=1e-4)
+
+
+def test_energy_split_is_not_swapped(tmp_path, monkeypatch, capsys):
+    write_log(tmp_path / "run.log", WIDTHS, 2 * WIDTHS, fixed_pj=0.116, per_ns_pj=0.8)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    doubler_fit.main([])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["energy_fixed_pj"]) == pytest.approx(0.116, abs=1e-3)
+    assert float(printed["energy_per_ns_pj"]) == pytest.approx(0.8, abs=1e-4)
+
+
+def test_missing_energy_fails(tmp_path):
+    path = write_log(tmp_path / "run.log", WIDTHS, 2 * WIDTHS)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("energy5 ")))
+    with pytest.raises(ValueError, match="energy"):
+        doubler_fit.read_record(path)
+
+
+def test_negative_energy_fails(tmp_path):
+    path = write_log(tmp_path / "run.log", WIDTHS, 2 * WIDTHS, fixed_pj=-5.0)
+    with pytest.raises(ValueError, match="energy"):
+        doubler_fit.read_record(path)
 
 
 def test_missing_log_fails(tmp_path):
@@ -80,7 +105,7 @@ def test_main_without_a_log_fails(monkeypatch):
 
 def test_garbled_number_fails(tmp_path):
     path = write_log(tmp_path / "run.log", WIDTHS, 2 * WIDTHS)
-    path.write_text(path.read_text().replace("wout7               =  ", "wout7               =  failed", 1))
+    path.write_text(path.read_text().replace("wout7 = ", "wout7 = failed", 1))
     with pytest.raises(ValueError, match="wout7"):
         doubler_fit.read_widths(path)
 
