@@ -1,6 +1,6 @@
 # Channel logic as a d_cosim library for ngspice
 
-LOGIC_RTL     := rtl/hs_counter.sv rtl/hs_sequencer.sv rtl/hs_logic.sv
+LOGIC_RTL     := rtl/hs_clock_gate.sv rtl/hs_counter.sv rtl/hs_sequencer.sv rtl/hs_logic.sv
 LOGIC_TOP     := hs_logic
 LOGIC_DIR     := build/logic
 LOGIC_WORK    := $(LOGIC_DIR)/vlnggen
@@ -8,7 +8,7 @@ LOGIC_LIB     := $(LOGIC_DIR)/$(LOGIC_TOP).so
 LOGIC_NGSPICE ?= ngspice
 LOGIC_VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: logic clean-logic
+.PHONY: logic lint clean-logic
 
 logic: $(LOGIC_LIB)
 
@@ -28,6 +28,9 @@ $(LOGIC_LIB): $(LOGIC_RTL) mk/logic.mk
 	  || { cat vlnggen.log >&2; echo "logic: vlnggen failed" >&2; exit 1; }
 	@test -f $(LOGIC_WORK)/.so || { cat $(LOGIC_WORK)/vlnggen.log >&2; echo "logic: vlnggen made no library" >&2; exit 1; }
 	mv $(LOGIC_WORK)/.so $(LOGIC_LIB)
+
+lint:
+	verilator --lint-only -Wall --top-module $(LOGIC_TOP) $(LOGIC_RTL)
 
 clean-logic:
 	rm -rf $(LOGIC_DIR)

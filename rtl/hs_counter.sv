@@ -1,28 +1,35 @@
-// Fine-code up/down counter, modulo 256
+`default_nettype none
+
+// Code register and RAW. Both load only on a Y edge of a conversion, from a clock gate
+// that opens for that period alone. The start edge clears the code, and each later edge
+// takes 2 CODE + N in odd cycles and 2 CODE - N in even ones, with N = periods + 1.
 
 module hs_counter (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       clear,
-    input  logic       step,
     input  logic       down,
-    input  logic       shift,
+    input  logic [2:0] periods,
+    output logic [2:0] raw,
     output logic [7:0] code
 );
 
-  logic [7:0] stepped;
+  logic [7:0] term;
+  logic [7:0] next;
 
-  assign stepped = down ? code - 8'd1 : code + 8'd1;
+  // 2 CODE - N is 2 CODE + ~periods, because -(periods + 1) is the complement of
+  // periods, so one 8-bit adder with the carry in as bit 0 serves both signs.
+  assign term = {5'd0, periods} ^ {8{down}};
+  assign next = {code[6:0], ~down} + term;
 
-  // The register loads only on clear or step. The clock gating between
-  // counts is written as this enable.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
+      raw  <= 3'd0;
       code <= 8'd0;
-    else if (clear)
-      code <= 8'd0;
-    else if (step)
-      code <= shift ? {stepped[6:0], 1'b0} : stepped;
+    end else begin
+      raw  <= periods + 3'd1;
+      code <= clear ? 8'd0 : next;
+    end
   end
 
 endmodule

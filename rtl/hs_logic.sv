@@ -1,3 +1,5 @@
+`default_nettype none
+
 // Channel logic for d_cosim, with one input and one output vector
 
 module hs_logic (
@@ -11,10 +13,10 @@ module hs_logic (
   logic       raw_valid;
   logic [2:0] raw;
   logic [7:0] code;
+  logic       count_clk;
   logic       count_clear;
-  logic       count_step;
   logic       count_down;
-  logic       count_shift;
+  logic [2:0] periods;
 
   // Inputs: CKG, RSTB, Y, BUSY from bit 0 up
   hs_sequencer sequencer (
@@ -26,21 +28,20 @@ module hs_logic (
       .last       (last),
       .done       (done),
       .raw_valid  (raw_valid),
-      .raw        (raw),
+      .count_clk  (count_clk),
       .count_clear(count_clear),
-      .count_step (count_step),
       .count_down (count_down),
-      .count_shift(count_shift)
+      .periods    (periods)
   );
 
   hs_counter counter (
-      .clk  (in[0]),
-      .rst_n(in[1]),
-      .clear(count_clear),
-      .step (count_step),
-      .down (count_down),
-      .shift(count_shift),
-      .code (code)
+      .clk    (count_clk),
+      .rst_n  (in[1]),
+      .clear  (count_clear),
+      .down   (count_down),
+      .periods(periods),
+      .raw    (raw),
+      .code   (code)
   );
 
   assign out = {code, raw, raw_valid, done, last, sen};

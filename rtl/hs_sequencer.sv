@@ -1,8 +1,10 @@
-// The sequencer arms the channel with SEN, follows the nine edges of Y that
-// make one conversion, and steers the fine-code counter. Each cycle lasts N_i
-// periods of CKG, which it counts for RAW and which the counter adds or
-// subtracts before it doubles. One period after the ninth edge it raises DONE
-// and drops SEN, and it arms again two periods later once BUSY is low.
+`default_nettype none
+
+// The sequencer arms the channel with SEN, follows the nine edges of Y that make one
+// conversion and steers the code register. Only the Y sampler runs on every CKG edge.
+// The period counter, RAW_VALID and the BUSY sampler run behind a clock gate that is
+// shut while armed, and the state, edge count, SEN, LAST and DONE behind one that opens
+// for a single period on each Y edge, on arming, on the rest transition and on a timeout.
 
 module hs_sequencer (
     input  logic       ckg,
@@ -13,70 +15,107 @@ module hs_sequencer (
     output logic       last,
     output logic       done,
     output logic       raw_valid,
-    output logic [2:0] raw,
+    output logic       count_clk,
     output logic       count_clear,
-    output logic       count_step,
     output logic       count_down,
-    output logic       count_shift
+    output logic [2:0] periods
 );
 
   typedef enum logic [1:0] {
-    WAIT,
-    ARMED,
-    CONVERT,
-    REST
+    WAIT    = 2'b00,
+    ARMED   = 2'b01,
+    CONVERT = 2'b11,
+    REST    = 2'b10
   } state_t;
 
   state_t     state;
   logic       y_fall;
-  logic       busy_fall;
-  logic       y_seen;
+  logic       y_last;
   logic       y_edge;
-  logic [3:0] edges;
-  logic [2:0] periods;
+  logic       busy_fall;
+  logic [2:0] edges;
+  logic       converting;
   logic       timeout;
+  logic       step;
+  logic       arm;
+  logic       convert_clk;
+  logic       event_clk;
 
-  // Y moves just after a rising edge of CKG, so we sample it half a period
-  // later and the rising-edge flops only ever see this copy. A clock-tree
-  // delay then cannot put a Y edge in their setup and hold window. BUSY is
-  // asynchronous and is taken the same way.
+  // Y sampler
+  // Y moves just after a rising edge of CKG, so we take it half a period later, and
+  // the rising-edge registers only see these copies. A clock-tree delay then cannot
+  // put a Y edge in their setup and hold window.
   always_ff @(negedge ckg or negedge rst_n) begin
     if (!rst_n) begin
-      y_fall    <= 1'b0;
-      busy_fall <= 1'b1;
+      y_fall <= 1'b0;
+      y_last <= 1'b0;
     end else begin
-      y_fall    <= y;
-      busy_fall <= busy;
+      y_fall <= y;
+      y_last <= y_fall;
     end
   end
 
-  assign y_edge  = y_fall ^ y_seen;
-  assign timeout = state == CONVERT && periods == 3'd7;
+  assign y_edge     = y_fall ^ y_last;
+  assign converting = state == CONVERT;
+  assign timeout    = converting && periods == 3'd7;
+  assign step       = y_edge && state[0] && !timeout;
+  assign arm        = state == WAIT && !busy_fall;
 
-  // Counter control
-  assign count_clear = state == ARMED && y_edge;
-  assign count_step  = state == CONVERT && !timeout;
+  // Clock gates
+  hs_clock_gate convert_gate (
+      .clk   (ckg),
+      .enable(state != ARMED),
+      .gated (convert_clk)
+  );
+
+  hs_clock_gate event_gate (
+      .clk   (ckg),
+      .enable(step || arm || timeout || state == REST),
+      .gated (event_clk)
+  );
+
+  hs_clock_gate count_gate (
+      .clk   (ckg),
+      .enable(step),
+      .gated (count_clk)
+  );
+
+  assign count_clear = !converting;
   assign count_down  = !edges[0];
-  assign count_shift = y_edge && edges != 4'd8;
 
-  always_ff @(posedge ckg or negedge rst_n) begin
+  // BUSY sampler
+  // BUSY is only read in WAIT, and the convert gate is open there and in the period
+  // before, so the falling edge of the gated clock samples it in time.
+  always_ff @(negedge convert_clk or negedge rst_n) begin
+    if (!rst_n)
+      busy_fall <= 1'b1;
+    else
+      busy_fall <= busy;
+  end
+
+  // Period counter and RAW_VALID
+  always_ff @(posedge convert_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= WAIT;
-      y_seen    <= 1'b0;
-      edges     <= 4'd0;
       periods   <= 3'd0;
-      sen       <= 1'b0;
-      last      <= 1'b0;
-      done      <= 1'b0;
       raw_valid <= 1'b0;
-      raw       <= 3'd0;
     end else begin
-      y_seen    <= y_fall;
-      raw_valid <= 1'b0;
+      periods   <= converting && !y_edge && !timeout ? periods + 3'd1 : 3'd0;
+      raw_valid <= converting && y_edge && !timeout;
+    end
+  end
 
+  // State, edge count and outputs
+  always_ff @(posedge event_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= WAIT;
+      edges <= 3'd0;
+      sen   <= 1'b0;
+      last  <= 1'b0;
+      done  <= 1'b0;
+    end else begin
       case (state)
         WAIT: begin
-          if (!busy_fall) begin
+          if (arm) begin
             sen   <= 1'b1;
             state <= ARMED;
           end
@@ -84,35 +123,31 @@ module hs_sequencer (
 
         ARMED: begin
           if (y_edge) begin
-            done    <= 1'b0;
-            edges   <= 4'd1;
-            periods <= 3'd0;
-            state   <= CONVERT;
+            done  <= 1'b0;
+            edges <= 3'd1;
+            state <= CONVERT;
           end
         end
 
         CONVERT: begin
-          // Watchdog: a cycle of 8 periods or more abandons the conversion
+          // Watchdog: a cycle of eight periods or more abandons the conversion
           // with no DONE, so a lost edge cannot lock the channel.
           if (timeout) begin
             sen   <= 1'b0;
             last  <= 1'b0;
             state <= REST;
           end else if (y_edge) begin
-            raw       <= periods + 3'd1;
-            raw_valid <= 1'b1;
-            edges     <= edges + 4'd1;
-            periods   <= 3'd0;
-            if (edges == 4'd6)
+            // The count of edges seen runs from 1 to 8 in three bits, so the
+            // ninth edge finds it at 0.
+            edges <= edges + 3'd1;
+            if (edges == 3'd6)
               last <= 1'b1;
-            if (edges == 4'd8) begin
+            if (edges == 3'd0) begin
               done  <= 1'b1;
               sen   <= 1'b0;
               last  <= 1'b0;
               state <= REST;
             end
-          end else begin
-            periods <= periods + 3'd1;
           end
         end
 
