@@ -3,9 +3,9 @@
 import heapq
 import os
 import resource
+import shutil
 import subprocess
 import sys
-import time
 from bisect import bisect_right
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "hs_logic_tb.sv"
 TOP = "hs_logic_tb"
 
+# Times in ps
 PERIOD = 5000
 HALF = PERIOD // 2
 LONGEST = 7
@@ -207,6 +208,8 @@ class Builder:
     # Clock
     def period(self):
         """One rising and one falling edge of CKG, with the model stepped and its outputs sampled."""
+        if not self.running:
+            raise RuntimeError(f"case {self.case}: CKG runs while the channel is disabled")
         rise = self.next_edge
         self.advance(rise)
         self.emit(rise, "ckg", 1)
@@ -252,6 +255,8 @@ class Builder:
 
     def rest(self, periods):
         """The clock stays stopped for whole periods, and the outputs are sampled once, in reset."""
+        if self.running:
+            raise RuntimeError(f"case {self.case}: rest while enabled")
         middle = self.next_edge + (periods - 1) * PERIOD // 2
         self.advance(middle)
         self.plan.samples.append((middle, self.case, dict.fromkeys(SIGNALS, 0)))
@@ -270,8 +275,8 @@ class Builder:
 
         Without counts the cycle reference gives the counts and residues for a loop that doubles
         exactly with offset (in ps) added to each doubled pulse, and BUSY is doubler A's pulse of
-        each cycle joined with B's. With counts, BUSY is held from the stop to the ninth edge. drop
-        leaves out one of the nine Y edges (0 to 8).
+        each cycle joined with B's. With counts, BUSY is held from the stop until half a period before
+        the ninth edge. drop leaves out one of the nine Y edges (0 to 8).
         """
         if not 0 <= phase < 1:
             raise ValueError(f"stop phase {phase} is outside 0 to 1")
@@ -290,6 +295,8 @@ class Builder:
             raise ValueError(f"counts {counts} are not eight whole periods of 1 to 8")
         if good and (max(counts) > LONGEST or drop is not None):
             raise ValueError(f"counts {counts} hold a cycle that the watchdog ends")
+        if not self.armed():
+            raise RuntimeError(f"case {self.case}: a stop while SEN is low makes no Y edge")
         syncs = [first]
         for count in counts:
             syncs.append(syncs[-1] + count * PERIOD)
@@ -417,9 +424,13 @@ def special(builder):
 
 
 def generate():
-    """The whole run: every code of the period twice, at two loop offsets, then the special cases."""
+    """The whole run: every code of the period twice, at two loop offsets, then the special cases.
+
+    A stop in the middle of an LSB puts the eighth doubled residue exactly on a clock edge, so the
+    stops sit a quarter of an LSB into each one.
+    """
     builder = Builder()
-    phases = [(index + 0.5) / 256 for index in range(256)]
+    phases = [(index + 0.25) / 256 for index in range(256)]
     sweep(builder, phases, 0, "sweep")
     sweep(builder, phases, 2900, "sweep with 2.9 ns loop offset")
     special(builder)
@@ -543,6 +554,8 @@ def build(folder):
     """The testbench and the RTL as one Verilator binary in folder. A failed build raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("verilator") is None:
+        raise RuntimeError("verilator is not on PATH")
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise RuntimeError(f"no RTL in {ROOT / 'rtl'}")

@@ -2,9 +2,9 @@
 
 // The sequencer arms the channel with SEN, follows the nine edges of Y that make one
 // conversion and steers the code register. Only the Y sampler runs on every CKG edge.
-// The period counter, RAW_VALID and the BUSY sampler run behind a clock gate that is
-// shut while armed, and the state, edge count, SEN, LAST and DONE behind one that opens
-// for a single period on each Y edge, on arming, on the rest transition and on a timeout.
+// The period counter and RAW_VALID run behind a clock gate that is open while converting
+// and for one period after. The state, edge count, SEN, LAST, DONE and the BUSY sampler
+// run behind one that opens on each Y edge and on a timeout, and while resting or waiting.
 
 module hs_sequencer (
     input  logic       ckg,
@@ -21,6 +21,8 @@ module hs_sequencer (
     output logic [2:0] periods
 );
 
+  // state[0] is high in ARMED and CONVERT, and state[1] in CONVERT and REST, so the
+  // gate enables read single bits.
   typedef enum logic [1:0] {
     WAIT    = 2'b00,
     ARMED   = 2'b01,
@@ -37,7 +39,6 @@ module hs_sequencer (
   logic       converting;
   logic       timeout;
   logic       step;
-  logic       arm;
   logic       convert_clk;
   logic       event_clk;
 
@@ -59,18 +60,17 @@ module hs_sequencer (
   assign converting = state == CONVERT;
   assign timeout    = converting && periods == 3'd7;
   assign step       = y_edge && state[0] && !timeout;
-  assign arm        = state == WAIT && !busy_fall;
 
   // Clock gates
   hs_clock_gate convert_gate (
       .clk   (ckg),
-      .enable(state != ARMED),
+      .enable(state[1]),
       .gated (convert_clk)
   );
 
   hs_clock_gate event_gate (
       .clk   (ckg),
-      .enable(step || arm || timeout || state == REST),
+      .enable(step || timeout || !state[0]),
       .gated (event_clk)
   );
 
@@ -84,9 +84,9 @@ module hs_sequencer (
   assign count_down  = !edges[0];
 
   // BUSY sampler
-  // BUSY is only read in WAIT, and the convert gate is open there and in the period
+  // BUSY is only read in WAIT, and the event gate is open there and in the period
   // before, so the falling edge of the gated clock samples it in time.
-  always_ff @(negedge convert_clk or negedge rst_n) begin
+  always_ff @(negedge event_clk or negedge rst_n) begin
     if (!rst_n)
       busy_fall <= 1'b1;
     else
@@ -115,7 +115,7 @@ module hs_sequencer (
     end else begin
       case (state)
         WAIT: begin
-          if (arm) begin
+          if (!busy_fall) begin
             sen   <= 1'b1;
             state <= ARMED;
           end
