@@ -10,14 +10,15 @@ SETUPS := $(filter-out %.limits.toml,$(CONFIGS))
 all: channel
 
 include mk/logic.mk
+include mk/netlist.mk
 
-channel: logic
+channel: logic netlist
 	$(SIGNOFF) sim signoff/hemistep.toml channel --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic netlist
 	@for config in $(SETUPS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff

@@ -53,13 +53,14 @@ Xld11 ld11 code5 vddb 0 sg13g2_inv_1
 Xld12 ld12 code6 vddb 0 sg13g2_inv_1
 Xld13 ld13 code7 vddb 0 sg13g2_inv_1
 
-.save v(clk) v(en) v(stop) v(y) v(done) v(rv) v(raw0) v(raw1) v(raw2) v(code0) v(code1) v(code2) v(code3)
-+ v(code4) v(code5) v(code6) v(code7) i(vdda)
+.save v(clk) v(en) v(stop) v(ckg) v(rstb) v(y) v(busy) v(sen) v(done) v(rv) v(raw0) v(raw1) v(raw2)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdda)
 .tran 20p {tstop} 0 50p uic
 
 * The run ends eight periods after DONE, which covers the re-arm and the start of any conversion
 * that follows with no stop.
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 stop when v(done) > 0.5
@@ -71,5 +72,5 @@ if halted lt $TSTOP
   stop when time > $&finish
   resume
 end
-wrdata $RUN/channel.txt v(clk) v(en) v(stop) v(y) v(done) v(rv) v(raw0) v(raw1) v(raw2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdda)
+wrdata $RUN/channel.txt v(clk) v(en) v(stop) v(ckg) v(rstb) v(y) v(busy) v(sen) v(done) v(rv) v(raw0) v(raw1) v(raw2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdda)
 .endc

@@ -1,4 +1,4 @@
-"""Channel bench: four stops, one ngspice run each, judged with one common offset."""
+"""Channel bench: four stops, one ngspice run each and at tt a logic run each, judged with one common offset."""
 
 import math
 import os
@@ -11,21 +11,22 @@ from pathlib import Path
 
 import numpy as np
 
+from . import logic_power
 from .cycle import PERIOD, next_rising_after_fall
 from .edges import crossings as edge_crossings, read_columns
 from .fine_code import errors, fine_code_error, good_conversions, ready_error, stop_phase
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "channel.sp"
+LIBRARY = ROOT / "build" / "logic" / "hs_logic.so"
 STOPS = 4
 GOLDEN = 0.6180339887
 CLOCK_START = 1e-9
 ENABLE = CLOCK_START + 11.3 * PERIOD
 COMPARATOR_DELAY = 0.15e-9
 LONGEST = 48
-LOGIC_ENERGY_PJ = 8.0
-COLUMNS = ["time", "v(clk)", "v(en)", "v(stop)", "v(y)", "v(done)", "v(rv)", "v(raw0)", "v(raw1)", "v(raw2)"] + [
-    f"v(code{bit})" for bit in range(8)] + ["i(vdda)"]
+COLUMNS = ["time", "v(clk)", "v(en)", "v(stop)", "v(ckg)", "v(rstb)", "v(y)", "v(busy)", "v(sen)", "v(done)", "v(rv)",
+           "v(raw0)", "v(raw1)", "v(raw2)"] + [f"v(code{bit})" for bit in range(8)] + ["i(vdda)"]
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
                    r"unable to open|cannot open|undefined parameter|could not find|failed to load", re.I | re.M)
 
@@ -69,6 +70,7 @@ def plan(index, phase):
         stop = stop_after(again, phase)
         return Plan(index, stop, [(ENABLE, 1), (off, 0), (again, 1)], [(first, 1e-9), (stop, 1e-9)],
                     stop + LONGEST * PERIOD)
+
     stop = stop_after(ENABLE, phase)
     run = Plan(index, stop, [(ENABLE, 1)], [(stop, 1e-9)], stop + LONGEST * PERIOD)
     if index == 0:
@@ -93,10 +95,12 @@ def deck(run, folder, header, netlist):
     gates = []
     for start, width in run.gates:
         gates += [(start, 1), (start + width, 0)]
+
     body = DECK.read_text().replace("$ROOT", str(ROOT)).replace("$RUN", str(folder)).replace("$TSTOP", f"{run.end:.6g}")
     body = re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {(DECK.parent / match[1]).resolve()}", body)
-    cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    lines = [f"* hemistep channel, stop {run.index}", f".include {header}", f".include {netlist}", f".include {cells}",
+
+    lines = [f"* hemistep channel, stop {run.index}", f".include {header}", f".include {netlist}",
+             f".include {logic_power.kit_cells()}",
              f".param tstop={run.end:.6g}",
              f"Ven en_src 0 PWL({pwl(run.enable, '{vdd}')})",
              f"Vgate gate 0 PWL({pwl(sorted(gates), '1')})"]
@@ -140,82 +144,179 @@ def conversions(table, level):
 
 
 def judge(table, run, vdd):
-    """Figures of one run: its conversions, the planned stop's code and phase, and its energy."""
+    """Figures of one run: its conversions, the planned stop's code and phase, and its energies.
+
+    The conversion's energy runs from the stop to DONE, and the armed energy over the window that
+    logic_power.armed_window picks after DONE.
+    """
     level = vdd / 2
     times = table["time"]
+
+    # the planned stop
     stops = crossings(times, table["v(stop)"], level)
     near = [edge for edge in stops if abs(edge - run.stop - COMPARATOR_DELAY) < 1e-9]
     if len(near) != 1:
         raise ValueError(f"run {run.index}: the planned stop at {run.stop:.4g} s has {len(near)} STOP edges near it")
     stop = near[0]
+
     clock = crossings(times, table["v(clk)"], level)
     every = conversions(table, level)
     mine = [item for item in every if item[0] > stop]
     result = {"stop": stop, "phase": stop_phase(stop, clock[0], PERIOD), "conversions": every, "code": None,
-              "energy_pj": math.nan, "strays": 0}
+              "done": None, "armed": None, "energy_pj": math.nan, "armed_pj": math.nan, "strays": 0}
+
+    # SEN falling with DONE clears Y, so only later edges of Y start another conversion.
     if every:
-        # SEN falling with DONE clears Y, so only later edges of Y start another conversion.
         moments, _ = edge_crossings(times, table["v(y)"], level)
         result["strays"] = int(np.count_nonzero(moments > every[-1][0] + PERIOD / 2))
+
+    # energies of the channel alone
     if mine:
         done, code, _ = mine[0]
-        result["code"] = code
-        window = (times >= stop) & (times <= done)
-        result["energy_pj"] = float(-np.trapezoid(table["i(vdda)"][window], times[window]) * vdd * 1e12)
+        result["code"], result["done"] = code, done
+        result["energy_pj"] = logic_power.energy(times, table["i(vdda)"], stop, done, vdd)
+        result["armed"] = logic_power.armed_window(table, done, vdd)
+        result["armed_pj"] = logic_power.energy(times, table["i(vdda)"], *result["armed"], vdd) / logic_power.ARMED_PERIODS
     return result
 
 
-def simulate(group, folder, header, netlist):
+def add_logic(result, logic, vdd):
+    """Add the synthesized logic's energies, over the same windows of the same run, to a run's result."""
+    if result["done"] is None:
+        raise ValueError("the run has no conversion of its stop to add the logic's energy to")
+    logic_power.check(logic, result["done"], result["code"], vdd)
+    times = logic["time"]
+    result["energy_logic_pj"] = logic_power.energy(times, logic["i(vddl)"], result["stop"], result["done"], vdd)
+    result["armed_logic_pj"] = (logic_power.energy(times, logic["i(vddl)"], *result["armed"], vdd)
+                                / logic_power.ARMED_PERIODS)
+    return result
+
+
+def start(place, deck_name, log_name):
+    log = open(place / log_name, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=place, stdout=log, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL)
+    log.close()
+    return process
+
+
+def outcome(place, log_name, code):
+    """Failure text of one ngspice run, or None when it ran clean."""
+    text = (place / log_name).read_text(errors="replace")
+    if code or ERROR.search(text):
+        return f"{place.name} {log_name}: exit {code}, " + "; ".join(m.group(0) for m in ERROR.finditer(text))[:300]
+    return None
+
+
+def simulate(group, folder, header, netlist, with_logic):
+    """Run the four channel runs side by side, and each one's logic run as soon as it ends.
+
+    Returns the runs, their folders, and the CPU seconds of each channel and each logic run.
+    """
     folder = Path(folder)
-    targets = phases(group)
-    runs = [plan(index, phase) for index, phase in enumerate(targets)]
-    processes, started = [], time.time()
-    for run in runs:
-        place = folder / f"stop{run.index}"
+    runs = [plan(index, phase) for index, phase in enumerate(phases(group))]
+    places = [folder / f"stop{run.index}" for run in runs]
+    jobs, started = {}, time.time()
+
+    # channel runs
+    for run, place in zip(runs, places):
         place.mkdir(parents=True, exist_ok=True)
         (place / "run.sp").write_text(deck(run, place, header, netlist))
-        log = open(place / "run.log", "w")
-        processes.append((run, place, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
-                                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)))
-    failed, seconds = [], {}
-    for run, place, process in processes:
-        _, status, usage = os.wait4(process.pid, 0)
+        process = start(place, "run.sp", "run.log")
+        jobs[process.pid] = ("channel", run, place, process)
+
+    # reap whichever ends first, and start a finished channel run's logic run
+    failed, seconds, logic_seconds = [], {}, {}
+    while jobs:
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in jobs:
+            continue
+        kind, run, place, process = jobs.pop(pid)
         process.returncode = code = os.waitstatus_to_exitcode(status)
-        seconds[run.index] = usage.ru_utime + usage.ru_stime
-        text = (place / "run.log").read_text(errors="replace")
-        if code or ERROR.search(text):
-            failed.append(f"stop{run.index}: exit {code}, " + "; ".join(m.group(0) for m in ERROR.finditer(text))[:300])
+        (seconds if kind == "channel" else logic_seconds)[run.index] = usage.ru_utime + usage.ru_stime
+
+        problem = outcome(place, "run.log" if kind == "channel" else "logic.log", code)
+        if problem:
+            failed.append(problem)
+            continue
+
+        if kind == "channel" and with_logic:
+            try:
+                text = logic_power.deck(read_table(place / "channel.txt"), place, header, logic_power.kit_cells())
+            except ValueError as error:
+                failed.append(f"{place.name}: {error}")
+                continue
+            (place / "logic.sp").write_text(text)
+            process = start(place, "logic.sp", "logic.log")
+            jobs[process.pid] = ("logic", run, place, process)
+
     if failed:
         raise RuntimeError("ngspice failed: " + " | ".join(failed))
-    return runs, [place for _, place, _ in processes], seconds, time.time() - started
+    return runs, places, seconds, logic_seconds, time.time() - started
 
 
-def figures(runs, folders, seconds, vdd):
-    results = [judge(read_table(place / "channel.txt"), run, vdd) for run, place in zip(runs, folders)]
+def energy_lines(runs, results, with_logic):
+    """Energy figures: the worst stop's conversion and armed period, with each stop's parts."""
     lines = []
-    for run, result, place in zip(runs, results, folders):
+    for run, result in zip(runs, results):
+        lines.append(f"stop{run.index}_energy_channel_pj = {result['energy_pj']:.3f}")
+        if with_logic:
+            lines.append(f"stop{run.index}_energy_logic_pj = {result['energy_logic_pj']:.3f}")
+        lines.append(f"stop{run.index}_armed_channel_per_period_pj = {result['armed_pj']:.3f}")
+        if with_logic:
+            lines.append(f"stop{run.index}_armed_logic_per_period_pj = {result['armed_logic_pj']:.3f}")
+
+    if not with_logic:
+        lines.append(f"energy_channel_pj = {max(result['energy_pj'] for result in results):.3f}")
+        lines.append(f"armed_energy_channel_per_period_pj = {max(result['armed_pj'] for result in results):.3f}")
+        return lines
+
+    totals = [result["energy_pj"] + result["energy_logic_pj"] for result in results]
+    worst = results[int(np.argmax(totals))]
+    lines.append(f"energy_channel_pj = {worst['energy_pj']:.3f}")
+    lines.append(f"energy_logic_synthesized_pj = {worst['energy_logic_pj']:.3f}")
+    lines.append(f"energy_pj = {max(totals):.3f}")
+    armed = max(result["armed_pj"] + result["armed_logic_pj"] for result in results)
+    lines.append(f"armed_energy_per_period_pj = {armed:.3f}")
+    return lines
+
+
+def figures(runs, folders, seconds, vdd, logic_seconds=None):
+    """Figures of the four runs. With logic_seconds given, each folder's logic run is added."""
+    with_logic = logic_seconds is not None
+    results = [judge(read_table(place / "channel.txt"), run, vdd) for run, place in zip(runs, folders)]
+    if with_logic:
+        for result, place in zip(results, folders):
+            add_logic(result, logic_power.read_table(place / "logic.txt"), vdd)
+
+    # each stop
+    lines = []
+    for run, result in zip(runs, results):
         lines.append(f"stop{run.index}_phase = {result['phase']:.5f}")
         lines.append(f"stop{run.index}_cpu_s = {seconds[run.index]:.1f}")
+        if with_logic:
+            lines.append(f"stop{run.index}_logic_cpu_s = {logic_seconds[run.index]:.1f}")
         if result["code"] is not None:
             lines.append(f"stop{run.index}_code = {result['code']}")
+
+    # conversions, where a conversion that starts with no stop counts as one more, so a phantom
+    # takes the figure past 4
     every = [(code, counts) for result in results for _, code, counts in result["conversions"]]
     strays = sum(result["strays"] for result in results)
     phantoms = sum(result["strays"] > 0 for result in results)
-    # A conversion that starts with no stop counts as one more, so a phantom takes the figure past 4.
     lines.append(f"good_conversions = {good_conversions(every) + phantoms}")
     lines.append(f"done_pulses = {len(every)}")
     lines.append(f"stray_y_edges = {strays}")
+
+    # code errors and energies, once every stop has its code
     if all(result["code"] is not None for result in results):
         codes = [result["code"] for result in results]
         measured = [result["phase"] for result in results]
-        worst = max(result["energy_pj"] for result in results)
         for index, error in enumerate(errors(codes, measured)):
             lines.append(f"stop{index}_error_lsb = {error:.3f}")
         lines.append(f"fine_code_error_lsb = {fine_code_error(codes, measured):.3f}")
         lines.append(f"ready_error_lsb = {ready_error(codes, measured):.3f}")
-        lines.append(f"energy_transistors_pj = {worst:.3f}")
-        lines.append(f"energy_logic_estimate_pj = {LOGIC_ENERGY_PJ:.3f}")
-        lines.append(f"energy_pj = {worst + LOGIC_ENERGY_PJ:.3f}")
+        lines += energy_lines(runs, results, with_logic)
     return lines
 
 
@@ -223,8 +324,17 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     group = int(os.environ.get("SIGNOFF_STOP_GROUP", "0"))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    runs, folders, seconds, wall = simulate(group, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    print("\n".join(figures(runs, folders, seconds, vdd)))
+    with_logic = os.environ["SIGNOFF_CORNER"] == "tt"
+
+    # ngspice runs on when d_cosim finds no library, so a missing one is caught here
+    if not LIBRARY.is_file():
+        raise ValueError(f"{LIBRARY} is missing: make logic builds it")
+    if with_logic:
+        logic_power.netlist_ready()
+
+    runs, folders, seconds, logic_seconds, wall = simulate(group, folder, os.environ["SIGNOFF_HEADER"],
+                                                           os.environ["SIGNOFF_NETLIST"], with_logic)
+    print("\n".join(figures(runs, folders, seconds, vdd, logic_seconds if with_logic else None)))
     print(f"wall_s = {wall:.1f}")
 
 

@@ -1,8 +1,12 @@
+import os
+
 import numpy as np
 import pytest
 
-from hemistep.channel import COLUMNS, Plan, crossings, judge, phases, plan, pwl, read_table
+from hemistep.channel import (COLUMNS, Plan, add_logic, crossings, energy_lines, figures, judge, phases, plan, pwl,
+                              read_table, simulate)
 from hemistep.cycle import PERIOD, code_of
+from hemistep.logic_power import COLUMNS as LOGIC_COLUMNS
 
 VDD = 1.2
 
@@ -13,7 +17,9 @@ def synthetic(stop, counts, code, done_delay=5e-12, energy_current=-1e-3):
     table = {name: np.zeros_like(times) for name in COLUMNS}
     table["time"] = times
     table["v(clk)"] = np.where((times - 1e-9) % PERIOD < PERIOD / 2, VDD, 0.0)
+    table["v(ckg)"] = table["v(clk)"].copy()
     table["v(en)"][:] = VDD
+    table["v(rstb)"][:] = VDD
     table["v(stop)"] = np.where((times > stop) & (times < stop + 3e-9), VDD, 0.0)
     moment = stop + PERIOD
     for count in counts:
@@ -32,6 +38,8 @@ def synthetic(stop, counts, code, done_delay=5e-12, energy_current=-1e-3):
     for edge in range(9):
         table["v(y)"][times > stop + (1 + sum(counts[:edge])) * PERIOD] = VDD * ((edge + 1) % 2)
     table["v(y)"][times > done + 0.2e-9] = 0.0
+    # SEN drops with DONE and rises two periods later
+    table["v(sen)"] = np.where((times > stop - PERIOD) & ((times < done) | (times > done + 2 * PERIOD)), VDD, 0.0)
     table["i(vdda)"][:] = energy_current
     return table, done
 
@@ -106,3 +114,171 @@ def test_stimulus_text():
     assert pwl([(1e-9, 1), (5e-9, 0)], "{vdd}") == "0 0 1e-09 0 1.05e-09 {vdd} 5e-09 {vdd} 5.05e-09 0"
     assert phases(0)[0] == pytest.approx(0.1)
     assert phases(1)[0] == pytest.approx((0.1 + 4 * 0.6180339887) % 1)
+
+
+def logic_table(table, done, code, delay=0.3e-9, current=-0.5e-3):
+    """A logic run's table over the same span, DONE late by delay and holding code after it."""
+    times = table["time"]
+    logic = {name: np.zeros_like(times) for name in LOGIC_COLUMNS}
+    logic["time"] = times
+    after = times > done + delay
+    logic["v(done)"][after] = VDD
+    for bit in range(8):
+        logic[f"v(code{bit})"][after] = VDD * (code >> bit & 1)
+    logic["i(vddl)"][:] = current
+    return logic
+
+
+def converted(current_after=-0.25e-3):
+    counts = [3, 4, 2, 5, 3, 3, 4, 2]
+    run = Plan(0, 31.35e-9)
+    table, done = synthetic(run.stop + 0.15e-9, counts, code_of(counts))
+    table["i(vdda)"][table["time"] > done] = current_after
+    return run, table, done, code_of(counts)
+
+
+def test_armed_energy_is_per_period_after_sen_returns():
+    run, table, done, _ = converted()
+    result = judge(table, run, VDD)
+    start, end = result["armed"]
+    # SEN rises two periods after DONE, and the window starts on the next CKG edge
+    sen = done + 2 * PERIOD
+    assert start == pytest.approx(1e-9 + PERIOD * np.ceil((sen - 1e-9) / PERIOD), abs=0.05e-9)
+    assert end - start == pytest.approx(4 * PERIOD, abs=0.05e-9)
+    # 0.25 mA at 1.2 V for one 5 ns period
+    assert result["armed_pj"] == pytest.approx(1.5, rel=0.01)
+    assert result["energy_pj"] == pytest.approx(1.2e-3 * (done - result["stop"]) * 1e12, rel=0.01)
+
+
+def test_armed_window_needs_sen_and_enough_periods():
+    run, table, done, _ = converted()
+    late = table.copy()
+    late["v(sen)"] = np.where(table["time"] < done, VDD, 0.0)
+    with pytest.raises(ValueError):
+        judge(late, run, VDD)
+    short = {name: values[table["time"] < done + 6 * PERIOD] for name, values in table.items()}
+    with pytest.raises(ValueError):
+        judge(short, run, VDD)
+
+
+def test_logic_energy_added_over_the_same_windows():
+    run, table, done, code = converted()
+    result = add_logic(judge(table, run, VDD), logic_table(table, done, code), VDD)
+    assert result["energy_logic_pj"] == pytest.approx(0.6e-3 * (done - result["stop"]) * 1e12, rel=0.01)
+    assert result["armed_logic_pj"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_logic_that_disagrees_fails():
+    run, table, done, code = converted()
+    result = judge(table, run, VDD)
+    with pytest.raises(ValueError):
+        add_logic(result, logic_table(table, done, code ^ 0x10), VDD)
+    with pytest.raises(ValueError):
+        add_logic(result, logic_table(table, done, code, delay=PERIOD + 0.3e-9), VDD)
+    silent = logic_table(table, done, code)
+    silent["v(done)"][:] = 0.0
+    with pytest.raises(ValueError):
+        add_logic(result, silent, VDD)
+
+
+def parts(channel, logic, armed_channel=1.0, armed_logic=0.5):
+    return {"energy_pj": channel, "energy_logic_pj": logic, "armed_pj": armed_channel, "armed_logic_pj": armed_logic}
+
+
+def figure(lines, name):
+    found = [float(line.split("=")[1]) for line in lines if line.split("=")[0].strip() == name]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def test_worst_stop_is_taken_on_the_sum_in_either_order():
+    runs = [Plan(0, 0.0), Plan(1, 0.0)]
+    first, second = parts(10.0, 5.0, 1.0, 0.75), parts(12.0, 1.0, 1.5, 0.1)
+    for order in ([first, second], [second, first]):
+        lines = energy_lines(runs, order, True)
+        assert figure(lines, "energy_pj") == pytest.approx(15.0)
+        assert figure(lines, "energy_channel_pj") == pytest.approx(10.0)
+        assert figure(lines, "energy_logic_synthesized_pj") == pytest.approx(5.0)
+        assert figure(lines, "armed_energy_per_period_pj") == pytest.approx(1.75)
+
+
+def test_other_corners_print_no_energy_row():
+    runs = [Plan(0, 0.0), Plan(1, 0.0)]
+    lines = energy_lines(runs, [parts(10.0, 0.0), parts(12.0, 0.0)], False)
+    assert not [line for line in lines if line.startswith("energy_pj")]
+    assert figure(lines, "energy_channel_pj") == pytest.approx(12.0)
+    assert not [line for line in lines if "logic" in line]
+
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import os, shutil, sys
+from pathlib import Path
+deck = sys.argv[-1]
+kind = "logic" if deck == "logic.sp" else "channel"
+if os.environ.get("FAKE_FAIL") == kind:
+    print("Error: fake failure")
+    sys.exit(1)
+source = Path(os.environ["FAKE_TABLES"]) / f"{Path.cwd().name}_{kind}.txt"
+if source.exists():
+    shutil.copy(source, f"{kind}.txt")
+print("Note: fake run")
+"""
+
+
+def write_columns(path, table, names):
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows))
+
+
+@pytest.fixture
+def fake_runs(tmp_path, monkeypatch):
+    """Four runs' tables and an ngspice on PATH that hands them out instead of simulating."""
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    (binary / "ngspice").write_text(FAKE_NGSPICE)
+    (binary / "ngspice").chmod(0o755)
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    for index, phase in enumerate(phases(0)):
+        counts = [3, 4, 2, 5, 3, 3, 4, 2 + index]
+        table, done = synthetic(plan(index, phase).stop + 0.15e-9, counts, code_of(counts))
+        table = {name: values[::10] for name, values in table.items()}
+        write_columns(tables / f"stop{index}_channel.txt", table, COLUMNS)
+        write_columns(tables / f"stop{index}_logic.txt", logic_table(table, done, code_of(counts)), LOGIC_COLUMNS)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_TABLES", str(tables))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    return tmp_path / "runs", tables
+
+
+def test_each_channel_run_is_followed_by_its_logic_run(fake_runs):
+    folder, _ = fake_runs
+    runs, places, seconds, logic_seconds, _ = simulate(0, folder, "/header.spice", "/netlist.spice", True)
+    assert sorted(seconds) == sorted(logic_seconds) == [0, 1, 2, 3]
+    assert all((place / "logic.sp").is_file() for place in places)
+    lines = figures(runs, places, seconds, VDD, logic_seconds)
+    assert "good_conversions = 4" in lines
+    assert figure(lines, "energy_logic_synthesized_pj") > 0
+    assert figure(lines, "stop3_logic_cpu_s") >= 0
+
+
+def test_other_corners_run_no_logic(fake_runs):
+    folder, _ = fake_runs
+    runs, places, seconds, logic_seconds, _ = simulate(0, folder, "/header.spice", "/netlist.spice", False)
+    assert not logic_seconds
+    assert not any((place / "logic.sp").exists() for place in places)
+    lines = figures(runs, places, seconds, VDD)
+    assert not [line for line in lines if line.startswith("energy_pj") or "logic" in line]
+
+
+def test_failed_or_silent_logic_run_fails_the_bench(fake_runs, monkeypatch):
+    folder, tables = fake_runs
+    monkeypatch.setenv("FAKE_FAIL", "logic")
+    with pytest.raises(RuntimeError):
+        simulate(0, folder / "failed", "/header.spice", "/netlist.spice", True)
+
+    monkeypatch.delenv("FAKE_FAIL")
+    (tables / "stop2_logic.txt").unlink()
+    runs, places, seconds, logic_seconds, _ = simulate(0, folder / "silent", "/header.spice", "/netlist.spice", True)
+    with pytest.raises(ValueError):
+        figures(runs, places, seconds, VDD, logic_seconds)
