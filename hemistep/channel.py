@@ -176,7 +176,8 @@ def judge(table, run, vdd):
         result["code"], result["done"] = code, done
         result["energy_pj"] = logic_power.energy(times, table["i(vdda)"], stop, done, vdd)
         result["armed"] = logic_power.armed_window(table, done, vdd)
-        result["armed_pj"] = logic_power.energy(times, table["i(vdda)"], *result["armed"], vdd) / logic_power.ARMED_PERIODS
+        armed = logic_power.energy(times, table["i(vdda)"], *result["armed"], vdd)
+        result["armed_pj"] = armed / logic_power.ARMED_PERIODS
     return result
 
 
@@ -204,7 +205,8 @@ def outcome(place, log_name, code):
     """Failure text of one ngspice run, or None when it ran clean."""
     text = (place / log_name).read_text(errors="replace")
     if code or ERROR.search(text):
-        return f"{place.name} {log_name}: exit {code}, " + "; ".join(m.group(0) for m in ERROR.finditer(text))[:300]
+        found = "; ".join(match.group(0) for match in ERROR.finditer(text))
+        return f"{place.name} {log_name}: exit {code}, {found[:300]}"
     return None
 
 

@@ -16,7 +16,8 @@ SEQUENTIAL = re.compile(r"^sg13g2_(s?df|dl[hl]|s?lgcp)")
 PORTS = {f"in[{bit}]": ("input", name) for bit, name in enumerate(INPUTS)}
 PORTS.update({f"out[{bit}]": ("output", name) for bit, name in enumerate(OUTPUTS)})
 
-TOKEN = re.compile(r"\s*(?:(\\\S+)|([A-Za-z_][A-Za-z0-9_$]*)|(\d+'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+)|([()\[\];,.:{}=#]))")
+TOKEN = re.compile(r"\s*(?:(\\\S+)|([A-Za-z_][A-Za-z0-9_$]*)|(\d+'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+)"
+                   r"|([()\[\];,.:{}=#]))")
 
 
 BLANK = re.compile(r"\s*\Z")

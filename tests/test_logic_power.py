@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from hemistep import logic_power
-from hemistep.logic_power import COLUMNS, REPLAYED, armed_window, corners, deck, energy, netlist_ready, read_table, replay
+from hemistep.logic_power import (COLUMNS, REPLAYED, armed_window, corners, deck, energy, netlist_ready, read_table,
+                                  replay)
 
 
 def test_corners_of_a_trapezoid():

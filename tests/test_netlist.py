@@ -29,7 +29,8 @@ def module(body, ports=None):
 
 
 # every output driven, a falling-edge flop as an inverter and a rising-edge flop, a latch, a tie
-DRIVEN = "".join(f"  sg13g2_inv_1 _1{bit:02d}_ (\n    .A(\\in[3] ),\n    .Y(\\out[{bit}] )\n  );\n" for bit in range(2, 15))
+DRIVEN = "".join(f"  sg13g2_inv_1 _1{bit:02d}_ (\n    .A(\\in[3] ),\n    .Y(\\out[{bit}] )\n  );\n"
+                 for bit in range(2, 15))
 GOOD = module(DRIVEN + """  sg13g2_inv_1 _01_ (
     .A(\\in[0] ),
     .Y(_00_)
