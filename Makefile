@@ -4,16 +4,31 @@ SIGNOFF ?= signoff
 BUILD ?= build
 CONFIGS := $(wildcard signoff/*.toml)
 SETUPS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= channel
+CORNER ?= tt
 
-.PHONY: all channel test pytest signoff clean
+.PHONY: help all channel sim test pytest signoff mismatch crossed clean
 
-all: channel
+help:
+	@echo "make all        build the logic and convert the four stops at tt"
+	@echo "make sim        one bench at one corner: make sim BENCH=doubler CORNER=ss_cold"
+	@echo "make test       pytest, then signoff run on each configuration in signoff/"
+	@echo "make mismatch   the channel at tt on eight fixed-seed mismatch samples (not in CI)"
+	@echo "make crossed    each block's shortest bench at the crossed corners (not in CI)"
+	@echo "make logic      the logic's d_cosim library"
+	@echo "make netlist    the logic synthesized onto the kit's cells, as SPICE"
+	@echo "make clean      remove build/"
 
 include mk/logic.mk
 include mk/netlist.mk
 
+all: channel
+
 channel: logic netlist
 	$(SIGNOFF) sim signoff/hemistep.toml channel --corner tt
+
+sim: logic netlist
+	$(SIGNOFF) sim signoff/hemistep.toml $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)-$(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -22,6 +37,13 @@ signoff: logic netlist
 	@for config in $(SETUPS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff
+
+# Runs outside CI, recorded in doc/runs.rst
+mismatch: logic netlist
+	$(SIGNOFF) sim sweeps/mismatch.toml channel --corner tt --samples 8 --out $(BUILD)/mismatch
+
+crossed: logic netlist
+	$(SIGNOFF) sim sweeps/crossed.toml doubler sync clock_gate idle channel --out $(BUILD)/crossed
 
 clean:
 	rm -rf $(BUILD)

@@ -7,16 +7,16 @@
 * DIR and DIRB driven as perfect complements.
 
 * forward, A to B while DIR is high
-XPF2 pf DIRB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ enable, minimum L and wide so that the data device sets tau
-XPF1 B A pf VDD sg13_lv_pmos w=1.0u l=0.19u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ data, L sets tau and W balances rise against fall
-XNF1 B A nf VSS sg13_lv_nmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ data, its area sets sigma(tau) at ss_cold
-XNF2 nf DIR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ enable, wide to keep its mismatch out of tau
+XPF2 pf DIRB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ enable, wide so that the data device sets tau
+XPF1 B A pf VDD sg13_lv_pmos w=1.0u l=0.19u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ L balances rise against fall
+XNF1 B A nf VSS sg13_lv_nmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ area sets the fall-edge sigma(tau)
+XNF2 nf DIR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.4 um raised the fall-edge sigma(tau)
 
 * reverse, B to A while DIRB is high
-XPR2 pr DIR VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ mirror of XPF2
-XPR1 A B pr VDD sg13_lv_pmos w=1.0u l=0.19u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ mirror of XPF1
-XNR1 A B nr VSS sg13_lv_nmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ mirror of XNF1
-XNR2 nr DIRB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ mirror of XNF2
+XPR2 pr DIR VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XPR1 A B pr VDD sg13_lv_pmos w=1.0u l=0.19u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNR1 A B nr VSS sg13_lv_nmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XNR2 nr DIRB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * wire, estimate
 CB B VSS 0.5f

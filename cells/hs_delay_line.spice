@@ -1,4 +1,4 @@
-* hs_delay_line: 68 hs_delay_cell stages with a terminated far end
+* hs_delay_line: 64 hs_delay_cell stages with a terminated far end
 
 .include hs_delay_cell.spice
 
@@ -68,15 +68,11 @@ X60 n59 n60 DIR DIRB VDD VSS hs_delay_cell
 X61 n60 n61 DIR DIRB VDD VSS hs_delay_cell
 X62 n61 n62 DIR DIRB VDD VSS hs_delay_cell
 X63 n62 n63 DIR DIRB VDD VSS hs_delay_cell
-X64 n63 n64 DIR DIRB VDD VSS hs_delay_cell
-X65 n64 n65 DIR DIRB VDD VSS hs_delay_cell
-X66 n65 n66 DIR DIRB VDD VSS hs_delay_cell
-X67 n66 n67 DIR DIRB VDD VSS hs_delay_cell
-X68 n67 FAR DIR DIRB VDD VSS hs_delay_cell
+X64 n63 FAR DIR DIRB VDD VSS hs_delay_cell
 
 * far end
-* The end cell drives FAR back to its rest level (low, node 68 is even) while DIR is low,
+* The end cell drives FAR back to its rest level (low, node 64 is even) while DIR is low,
 * so the returning front starts from rest even after a front has reached FAR.
-X69 FAR VDD DIR DIRB VDD VSS hs_delay_cell
+X65 FAR VDD DIR DIRB VDD VSS hs_delay_cell
 
 .ends hs_delay_line

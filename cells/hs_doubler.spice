@@ -5,35 +5,76 @@
 .subckt hs_doubler IN OUT VDD VSS
 
 * direction driver
-* DIR takes a pass gate where DIRB takes an inverter, so that both cross mid-rail together.
-* While both are high (or both low) every node sees only its pull-downs (or pull-ups).
+* DIR and DIRB each carry about 0.25 pF. At each edge of IN their drivers turn off and a
+* transmission gate shorts the two nets for the delay from a to ad, about 230 ps at tt, so
+* they cross mid-rail close together and are then driven from near mid-rail to the rails.
+* This saves a quarter of the doubling's fixed energy and took the gain sigma at ss_hot
+* from 0.51 % to 0.30 %.
 XNA a IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on the kit gate that drives IN
-XPA a IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the NMOS for equal edges
-XNB b a VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ predriver, fanout about 4
-XPB b a VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS
-XNT a VDD c VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pass gate, same strength as XNB
-XPT a VSS c VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pass gate, same strength as XPB
-XND DIR c VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ DIR carries about 0.25 pF, a faster edge measured worse
-XPD DIR c VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ twice the NMOS
-XNDB DIRB b VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ same as XND, DIRB carries the same load
-XPDB DIRB b VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ same as XPD
+XPA a IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* window delay
+XN1 a1 a VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the window with XN2
+XP1 a1 a VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN2 ad a1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XP2 ad a1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* n1 = nand(a, ad), n2 = nor(a, ad)
+XN3 n1 a x1 VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XN4 x1 ad VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XP3 n1 a VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XP4 n1 ad VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XN5 n2 a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XN6 n2 ad VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XP5 n2 a x2 VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XP6 x2 ad VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* driver gates
+* DIR's gates take an inverter where DIRB's take a pass gate of the same strength, so the
+* four drivers turn on together at the end of the window.
+XN7 pdir n2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XP7 pdir n2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XN8 ndir n1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XP8 ndir n1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XN9 n1 VDD pdirb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XP9 n1 VSS pdirb VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XN10 n2 VDD ndirb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XP10 n2 VSS ndirb VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* drivers, half the first cut's, because each swing starts from mid-rail
+XND DIR ndir VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPD DIR pdir VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNDB DIRB ndirb VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPDB DIRB pdirb VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* equalizer, eq = nor(ndir, n2) and eqb = nand(n1, pdir), high and low during the window
+XN11 eq ndir VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XN12 eq n2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XP11 eq ndir x3 VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XP12 x3 n2 VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XN13 eqb n1 x4 VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XN14 x4 pdir VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XP13 eqb n1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XP14 eqb pdir VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNE DIR eq DIRB VSS sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XPE DIR eqb DIRB VDD sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * launch
 * A forward half cell with its input tied low pulls START high while DIR is high.
 * The NMOS pair never conducts and stays to give START the load of a line node.
-XPL2 pl DIRB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ as the cell enable PMOS
-XPL1 START VSS pl VDD sg13_lv_pmos w=1.0u l=0.19u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as the cell data PMOS
-XNL1 START VSS nl VSS sg13_lv_nmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ as the cell data NMOS
-XNL2 nl DIR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as the cell enable NMOS
+XPL2 pl DIRB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XPL1 START VSS pl VDD sg13_lv_pmos w=1.0u l=0.19u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNL1 START VSS nl VSS sg13_lv_nmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XNL2 nl DIR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * line
 XLINE START FAR DIR DIRB VDD VSS hs_delay_line
 
 * output buffer
 XNO1 o START VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ small, START should look like a line node
-XPO1 o START VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ twice the NMOS
+XPO1 o START VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XNO2 OUT o VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two kit gate inputs and wire
-XPO2 OUT o VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS
+XPO2 OUT o VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * wire, estimate
 CDIR DIR VSS 5f

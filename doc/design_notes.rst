@@ -1,10 +1,9 @@
 Design notes
 ============
 
-Each note records a design failure met while building the channel, its cause and the fix. Every
-figure here is from the schematic, from runs of the named bench at the named corner on 2026-12-20,
-with gear integration at reltol = 1e-4 unless the note says otherwise. The figures of the current
-design are the CI run's, in ``README.md``.
+Figures in these notes are from the schematic, from runs of the named bench at the named corner on
+2026-12-20, with gear integration at reltol = 1e-4 unless the note says otherwise. The figures of the
+current design are the CI run's, in ``README.md``.
 
 Delay cell rise slower than fall
 --------------------------------

@@ -8,15 +8,18 @@ NETLIST_LIBERTY := $(NETLIST_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 NETLIST_LIBRARY := $(NETLIST_CELLS)/spice/sg13g2_stdcell.spice
 YOSYS           ?= yosys
 
-# setundef ties undriven bits low, hilomap puts kit tie cells on constants,
-# and splitnets lets opt_clean merge output bits with the nets that drive
-# them. insbuf then buffers any port that still only copies another net.
+# opt_merge leaves one clock inverter where dfflibmap gives each falling-edge
+# flip-flop and each latch its own. setundef ties undriven bits low, hilomap puts
+# kit tie cells on constants, and splitnets lets opt_clean merge output bits with
+# the nets that drive them. insbuf then buffers any port that still only copies
+# another net.
 NETLIST_SCRIPT := \
   read_liberty -lib $(NETLIST_LIBERTY); \
   read_slang $(abspath $(LOGIC_RTL)) --top $(LOGIC_TOP); \
   hierarchy -check -top $(LOGIC_TOP); \
   synth -top $(LOGIC_TOP) -flatten; \
   dfflibmap -liberty $(NETLIST_LIBERTY); \
+  opt_merge; \
   abc -liberty $(NETLIST_LIBERTY); \
   setundef -zero; \
   hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
