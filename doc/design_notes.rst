@@ -174,3 +174,90 @@ Logic library name
 ngspice's vlnggen script names its output after the first ``.v`` source, so with only ``.sv``
 sources it wrote a hidden file named ``.so``. The build now runs vlnggen in a folder of its own and
 renames the library. vlnggen always exits 0, so the build checks that the library exists.
+
+Gain sigma over the row at ss_hot
+---------------------------------
+
+The gain sigma row now holds at every corner. On the first cut, ``doubler_mc`` with 30 samples read
+0.316 % at tt, 0.506 % at ss_hot, 0.439 % at ss_cold and 0.252 % at ff_cold (trapezoidal
+integration, reltol = 1e-3), so ss_hot missed the 0.5 % row. Four changes were tried at ss_hot,
+each against the first cut on the same seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Seeds
+     - First cut
+     - Attempt
+   * - enables twice as wide
+     - 18
+     - 0.524 %
+     - 0.495 %
+   * - data NMOS 0.5/0.5 um in place of 0.4/0.4 um
+     - 12
+     - 0.508 %
+     - 0.395 %
+   * - the gain as a line fit over eight widths in place of two
+     - 10
+     - 0.559 %
+     - 0.431 %
+   * - DIR and DIRB sharing their charge at each edge (kept)
+     - 30
+     - 0.506 %
+     - 0.295 %
+
+The enables hardly matter, and the two-point slope reads part of the periodic error as gain. The
+charge sharing, made for energy (below), gave the largest cut. We think the reason is that DIR and
+DIRB now cross mid-rail close together whatever the mismatch of their drivers, but no run has
+separated that from the other effects of the new driver. The larger data NMOS gave 0.240 % with the
+charge sharing, but it raised the residual to 10.0 ps at tt and 11.5 ps at ss_cold, so it was not
+kept. The bench still takes the gain from two widths, as the plan has it.
+
+Doubling energy
+---------------
+
+A doubling cost 0.744 pJ fixed and 0.117 pJ per ns of residue at tt on the first cut, from the
+doubler bench's line fit of each pulse's energy against its width. The fixed part is mostly DIR and
+DIRB, about 0.25 pF each. Three changes were measured on the doubler bench at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Fixed (pJ)
+     - Per ns (pJ)
+     - Residual at tt (ps)
+   * - first cut
+     - 0.744
+     - 0.117
+     - 6.3
+   * - enable PMOS 0.6 um in place of 0.9 um
+     - 0.661
+     - 0.107
+     - 13.5
+   * - DIR drivers halved
+     - 0.684
+     - 0.117
+     - 7.1
+   * - charge sharing between DIR and DIRB, drivers halved (kept)
+     - 0.558
+     - 0.117
+     - 4.2
+   * - the same with a window twice as long
+     - 0.511
+     - 0.117
+     - 7.3
+
+A narrower enable PMOS slows every rising edge and the rise and fall delays no longer match, which
+doubles the error of period 2 tau. The charge sharing turns the drivers off and shorts DIR to DIRB
+through a transmission gate for about 230 ps after each edge of IN, from a two-inverter delay. A
+longer window saved 0.05 pJ more and raised the residual to 7.3 ps, so the short one stays. With the
+line cut to 64 cells (below) the fixed part is 0.537 pJ at tt.
+
+Line shortened to 64 cells
+--------------------------
+
+With 68 cells the line held 9.26 ns at ff_cold, where the longest residue is about 7.6 ns. With 64
+cells it holds 8.74 ns, still over the 8.4 ns that the plan asks for, and the DIR load and the CPU
+time of each run fall by 6 %.

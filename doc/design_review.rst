@@ -1,11 +1,11 @@
 Design review
 =============
 
-The architecture went through a design review before any design work, against the requirements
-alone. Concrete cases were worked through it step by step, and only faults that a case could show
-were kept. A second reading of the architecture later added five cases (S1 to S5). Each finding is
-listed with the case that fails, its severity, the fix in the design and the test or run that covers
-it. Where the covering part is not built yet, the row says so and ``signoff/pending`` holds it.
+The architecture was reviewed against the requirements alone before any design work. Concrete
+cases were worked through it step by step, and only faults that a case could show were kept. A
+second reading added five cases (S1 to S5), and the revision that put the logic on transistors was
+read again against the measured figures (R1 to R5). Where the covering part is not built yet, the
+row says so and ``signoff/pending`` holds it.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,11 @@ it. Where the covering part is not built yet, the row says so and ``signoff/pend
    * - 3
      - EN reaching both D and clock of the gate latch passes a 100 ps clock runt with the reset release.
      - serious
-     - EN is latched while the CLK pin is low, by a latch clocked by the pin with no inner clock
-       inverter. Reset and clears are released by EN retimed on one CKG edge.
+     - EN is taken by a TSPC flip-flop on the falling edge of the CLK pin, ahead of the receiver's
+       gate, so the gate's enable settles during the low half and never moves while CLK is high.
+       The flip-flop's keepers resolve an EN that changes near that edge well inside the low half.
+       A plain latch transparent while CLK is low was rejected, because EN falling at a rising
+       CLK edge leaves it at mid-rail. Reset and clears are released by EN retimed on one CKG edge.
      - clock_gate bench, ``min_pulse_ns`` over 16 EN phases at every corner
    * - 4
      - With the clock stopped, a TSPC node drifts to mid-rail at ff and 105 C, and the next stage
@@ -107,9 +110,10 @@ it. Where the covering part is not built yet, the row says so and ``signoff/pend
      - The logic runs in d_cosim and draws nothing from the simulated supply, so a channel at 45 pJ
        reads 37 pJ and passes.
      - moderate
-     - The logic's share is added to ``channel.energy_pj`` before the comparison. Until the flow's
-       power report exists it is the 8 pJ budget, printed beside the transistor figure as an estimate.
-     - channel bench, ``energy_pj``, ``energy_logic_estimate_pj``
+     - The logic is synthesized onto the kit's cells and run on transistors over each stop's
+       conversion at tt, fed by that run's CKG, RSTB, Y and BUSY, and its energy is added to
+       ``channel.energy_pj``. The idle bench carries the same netlist in reset.
+     - channel bench, ``energy_pj`` and ``energy_logic_synthesized_pj``; idle bench, ``idd_ua``
    * - S3
      - A 5 ns disable while B's front is deep in its line leaves TB high. The re-enable releases the
        clears, TB falls, and X toggles with no stop.
@@ -130,3 +134,41 @@ it. Where the covering part is not built yet, the row says so and ``signoff/pend
      - The four stops run as four ngspice processes side by side, and their common offset is
        computed afterwards. CI aims at 30 minutes.
      - channel bench wall time, CI wall time in ``README.md``
+   * - R1
+     - RAW_VALID behind the Y-edge clock gate rises at Y2 and is not clocked again until Y3, so it
+       stays high for a whole conversion and only one RAW count is read.
+     - serious
+     - RAW_VALID sits with the period counter behind the convert gate, which is open on every
+       period while converting and for one period after, so it falls one period after it rises.
+     - logic bench (one RAW_VALID pulse a cycle, checked on 256 codes), channel bench
+       ``good_conversions`` at every corner
+   * - R2
+     - STOP gated by SEN: a STOP held high across a re-arm makes a clock edge when SEN rises, and a
+       conversion with no stop reads about 250.
+     - serious
+     - STOP is gated ahead of the accept flip-flop's clock by the retimed enable RSTB, which stays
+       high across re-arms. SEN stays on the flip-flop's reset only.
+     - channel bench run 0 (STOP held high across the re-arm), idle bench with an avalanche every
+       20 ns while disabled (``disabled_current``)
+   * - R3
+     - A 20 pJ budget for the doublings needs half the DIR load, and halving the enables' area raises
+       the gain sigma at ss_cold past the 0.5 % row, which now holds at every corner.
+     - serious
+     - The enables keep their size. DIR and DIRB share their charge at each doubler edge, which
+       cuts the doubling's fixed energy by a quarter without touching the cell. The gain sigma is
+       run at every corner.
+     - channel bench ``energy_pj`` at tt, ``doubler_mc`` with 30 samples at every corner
+   * - R4
+     - The logic's 1.5 uA disabled budget had no means, because CKG is already stopped while
+       disabled and only fewer cells cut the leakage.
+     - moderate
+     - Budgets of 2.5 uA for the logic on its synthesized netlist and 2.0 uA for the analog blocks
+       with STOP gated, 4.5 uA in all.
+     - idle bench with the synthesized logic on transistors (``idd_ua``, ``idd_logic_ua``)
+   * - R5
+     - A lost Y edge: the watchdog abandons the conversion with the period counter at 7, and every
+       later conversion times out until EN is cycled.
+     - moderate
+     - The period counter is cleared on every Y edge, on the timeout and whenever the logic is not
+       converting.
+     - logic bench cases with a lost Y edge followed by a good conversion

@@ -326,7 +326,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     group = int(os.environ.get("SIGNOFF_STOP_GROUP", "0"))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    with_logic = os.environ["SIGNOFF_CORNER"] == "tt"
+    # The energy row holds at tt on the nominal circuit, so mismatch samples skip the logic run.
+    with_logic = os.environ["SIGNOFF_CORNER"] == "tt" and not os.environ.get("SIGNOFF_SEED")
 
     # ngspice runs on when d_cosim finds no library, so a missing one is caught here
     if not LIBRARY.is_file():
