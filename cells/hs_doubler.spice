@@ -5,19 +5,19 @@
 .subckt hs_doubler IN OUT VDD VSS
 
 * direction driver
-* DIR and DIRB each carry about 0.25 pF. At each edge of IN their drivers turn off and a
-* transmission gate shorts the two nets for the delay from a to ad, about 230 ps at tt, so
-* they cross mid-rail close together and are then driven from near mid-rail to the rails.
-* This saves a quarter of the doubling's fixed energy and took the gain sigma at ss_hot
-* from 0.51 % to 0.30 %.
+* DIR and DIRB each carry about 0.25 pF. When IN falls and the front must turn round, the
+* drivers turn off and a transmission gate shorts the two nets for about 140 ps at tt, so they
+* cross mid-rail together and are driven on from about mid-rail. When IN rises the window is
+* shorter than the gate delays and eq stays under 0.3 V. Sharing at that edge as well saved
+* more energy but raised the error of period 2 tau at the sf and fs corners to 26 to 30 ps.
 XNA a IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on the kit gate that drives IN
 XPA a IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * window delay
-XN1 a1 a VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the window with XN2
-XP1 a1 a VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XN2 ad a1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XP2 ad a1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN1 a1 a VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, sets the window with XN2
+XP1 a1 a VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN2 ad a1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XP2 ad a1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * n1 = nand(a, ad), n2 = nor(a, ad)
 XN3 n1 a x1 VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -41,13 +41,13 @@ XP9 n1 VSS pdirb VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 XN10 n2 VDD ndirb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XP10 n2 VSS ndirb VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* drivers, half the first cut's, because each swing starts from mid-rail
+* drivers
 XND DIR ndir VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPD DIR pdir VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XNDB DIRB ndirb VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPDB DIRB pdirb VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* equalizer, eq = nor(ndir, n2) and eqb = nand(n1, pdir), high and low during the window
+* equalizer, eq = nor(ndir, n2) and eqb = nand(n1, pdir)
 XN11 eq ndir VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XN12 eq n2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XP11 eq ndir x3 VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

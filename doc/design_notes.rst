@@ -202,58 +202,86 @@ each against the first cut on the same seeds:
      - 10
      - 0.559 %
      - 0.431 %
-   * - DIR and DIRB sharing their charge at each edge (kept)
+   * - DIR and DIRB sharing their charge when the front turns round (kept)
      - 30
      - 0.506 %
-     - 0.295 %
+     - 0.246 %
 
 The enables hardly matter, and the two-point slope reads part of the periodic error as gain. The
 charge sharing, made for energy (below), gave the largest cut. We think the reason is that DIR and
-DIRB now cross mid-rail close together whatever the mismatch of their drivers, but no run has
-separated that from the other effects of the new driver. The larger data NMOS gave 0.240 % with the
-charge sharing, but it raised the residual to 10.0 ps at tt and 11.5 ps at ss_cold, so it was not
-kept. The bench still takes the gain from two widths, as the plan has it.
+DIRB now cross mid-rail together whatever the mismatch of their drivers, but no run has separated
+that from the other effects of the new driver. The larger data NMOS with the charge sharing gave
+0.240 %, but it raised the residual to 10.0 ps at tt and 11.5 ps at ss_cold, so it was not kept. The
+bench still takes the gain from two widths, as the plan has it.
 
 Doubling energy
 ---------------
 
 A doubling cost 0.744 pJ fixed and 0.117 pJ per ns of residue at tt on the first cut, from the
 doubler bench's line fit of each pulse's energy against its width. The fixed part is mostly DIR and
-DIRB, about 0.25 pF each. Three changes were measured on the doubler bench at tt:
+DIRB, about 0.25 pF each. The changes below were measured on the doubler bench at tt, and the
+charge sharing also at the crossed corners (1.08 V, 105 C and -40 C, sf and fs).
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - Fixed (pJ)
-     - Per ns (pJ)
+     - Cells
+     - Fixed at tt (pJ)
      - Residual at tt (ps)
+     - Residual at sf and fs (ps)
    * - first cut
+     - 68
      - 0.744
-     - 0.117
      - 6.3
+     - 16.2 and 9.5 at 105 C, on 64 cells
    * - enable PMOS 0.6 um in place of 0.9 um
+     - 68
      - 0.661
-     - 0.107
      - 13.5
+     -
    * - DIR drivers halved
+     - 68
      - 0.684
-     - 0.117
      - 7.1
-   * - charge sharing between DIR and DIRB, drivers halved (kept)
-     - 0.558
-     - 0.117
+     -
+   * - sharing at both edges of IN for about 230 ps, drivers halved
+     - 64
+     - 0.537
      - 4.2
+     - 21.1 to 30.2
    * - the same with a window twice as long
+     - 68
      - 0.511
-     - 0.117
      - 7.3
+     -
+   * - sharing at the rising edge of IN only
+     - 64
+     -
+     -
+     - 24.9 and 22.8 at 105 C
+   * - sharing when IN falls, drivers switched at once when it rises
+     - 64
+     - 0.757
+     - 18.6
+     - 14.2 to 27.1
+   * - sharing for about 140 ps when IN falls (kept)
+     - 64
+     - 0.616
+     - 4.7
+     - 12.0 to 15.4
 
-A narrower enable PMOS slows every rising edge and the rise and fall delays no longer match, which
-doubles the error of period 2 tau. The charge sharing turns the drivers off and shorts DIR to DIRB
-through a transmission gate for about 230 ps after each edge of IN, from a two-inverter delay. A
-longer window saved 0.05 pJ more and raised the residual to 7.3 ps, so the short one stays. With the
-line cut to 64 cells (below) the fixed part is 0.537 pJ at tt.
+A narrower enable PMOS slows every rising edge, and the rise and fall delays no longer match, which
+doubles the error of period 2 tau. Sharing at both edges saved the most, but a window of 230 ps at
+the rising edge of IN, when the line is at rest, made the error at the skewed corners two to three
+times larger. The attempt that switched the forward drivers at once made DIR fall 29 ps before DIRB
+rose at the reversal, and the residual rose to 18.6 ps at tt. In the kept driver the delay from a to
+ad is two small inverters. When IN falls, eq opens for about 140 ps and DIR and DIRB cross mid-rail
+within 1 ps of each other. When IN rises, eq stays under 0.3 V, so the launch is driven as in the
+first cut. Its residual is 4.7, 6.7, 6.1 and 4.9 ps at tt, ss_hot, ss_cold and ff_cold. At the
+crossed corners it is 15.4 ps at sf, 1.08 V, 105 C and 15.1 ps at fs, 1.08 V, -40 C, over the 15 ps
+of the row, where the first cut read 16.2 ps at sf, 1.08 V, 105 C. The 68-cell figures are from the
+68-cell line, before it was shortened (below).
 
 Line shortened to 64 cells
 --------------------------
