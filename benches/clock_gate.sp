@@ -39,6 +39,10 @@ Xckinv ckg_logic ckg vdd vss sg13g2_inv_1
 Xrstinv rstb_logic rstb vdd vss sg13g2_inv_1
 Crstb rstb vss 10f $ clear gates in the pulse former and wire, estimate
 
+* Gear integration at reltol = 1e-4, because with trapezoidal integration (and with gear at
+* reltol = 1e-3) runs stopped on a time step too small at the CLK falling edge 158.5 ns in.
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
 save v(vdd) v(en) v(ckg) v(rstb) i(vrx)

@@ -2,7 +2,7 @@
 
 .include ../cells/hs_sync.spice
 
-.param dx=0
+.param dx=0 xfall=20n
 
 * supply ramp
 Vvdd vdd 0 PWL(0 0 0.5n {vdd})
@@ -17,8 +17,8 @@ Cckg ckg vss 25f $ wire and the other CKG pins, estimate
 Vclr clr_src 0 PWL(0 0 0.5n {vdd} 2n {vdd} 2.05n 0)
 Xclrbuf clr clr_src vdd vss sg13g2_buf_1
 
-* X rises dx ps after the falling clock edge at the source
-Vx x_src 0 PWL(0 0 {3.5n+dx*1p} 0 {3.55n+dx*1p} {vdd})
+* X rises dx ps after the falling clock edge at the source, and falls at xfall
+Vx x_src 0 PWL(0 0 {3.5n+dx*1p} 0 {3.55n+dx*1p} {vdd} {xfall} {vdd} {xfall+50p} 0)
 Xxbuf x x_src vdd vss sg13g2_buf_1
 
 Xdut x ckg clr y vdd vss hs_sync
@@ -34,20 +34,25 @@ Cr r vss 5f $ wire, estimate
 set num_threads=1
 save v(vdd) v(ckg) v(y) v(xdut.mid)
 
-* clock-to-output of both stages with X well ahead of the edge
+* clock-to-output of both stages with X well ahead of the edges, Y rising and then falling
 alterparam dx = -400
+alterparam xfall = 8.1n
 reset
-tran 20p 7n
-meas tran vsup find v(vdd) at=6.9n
+tran 20p 12n
+meas tran vsup find v(vdd) at=11.9n
 let half = vsup / 2
 meas tran tcq_fall trig v(ckg) val=$&half fall=1 targ v(xdut.mid) val=$&half rise=1 td=3n
 meas tran tcq_rise trig v(ckg) val=$&half rise=2 targ v(y) val=$&half rise=1
+meas tran tcq_y_fall trig v(ckg) val=$&half rise=3 targ v(y) val=$&half fall=1
 let tcq_fall_ps = tcq_fall * 1e12
 let tcq_rise_ps = tcq_rise * 1e12
+let tcq_y_fall_ps = tcq_y_fall * 1e12
 echo "tcq_fall_ps = $&tcq_fall_ps"
 echo "tcq_rise_ps = $&tcq_rise_ps"
+echo "tcq_y_fall_ps = $&tcq_y_fall_ps"
 setplot const
 destroy all
+alterparam xfall = 20n
 
 * switch-over point, by bisection on whole picoseconds
 * Loop state lives in the const plot, because destroy drops each run's plot.

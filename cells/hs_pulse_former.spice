@@ -8,7 +8,11 @@ Xsenr senr SCLR VDD VSS sg13g2_inv_1
 Xtie high VDD VSS sg13g2_tiehi
 
 * accept flip-flop, only the first STOP edge after SEN rises
-Xacc acc acc_n STOP high senr VDD VSS sg13g2_dfrbp_1
+* STOP reaches its clock only while RSTB is high, so a disabled channel draws nothing on an
+* avalanche. RSTB, unlike SEN, stays high across a re-arm, so a STOP held high then makes no
+* edge. STOP drives the lower NMOS of the gate, so the node inside stays at VSS.
+Xstg stopg RSTB STOP VDD VSS sg13g2_and2_1
+Xacc acc acc_n stopg high senr VDD VSS sg13g2_dfrbp_1
 
 * toggle on each TB fall
 Xtbn tbn TB VDD VSS sg13g2_inv_1
@@ -19,10 +23,13 @@ Xx X acc tbt VDD VSS sg13g2_xor2_1
 Xr R Y X VDD VSS sg13g2_xor2_1
 
 * cycle-9 hold, set on the first falling CKG edge with LAST high and Y low
+* The set pulse is CKG low with LAST high and Y low. LAST and Y only move just after a rising CKG
+* edge, while CKG holds the pulse low, so it has no runt. The latch is cleared with SEN.
 Xyn yn Y VDD VSS sg13g2_inv_1
-Xckn ckn CKG VDD VSS sg13g2_inv_1
-Xhd hold_d LAST yn hold VDD VSS sg13g2_a21o_1
-Xhold hold hold_n ckn hold_d senr VDD VSS sg13g2_dfrbp_1
+Xhen hold_en_n LAST yn VDD VSS sg13g2_nand2_1
+Xhset hold_set CKG hold_en_n VDD VSS sg13g2_nor2_1
+Xhn hold_n hold_set hold VDD VSS sg13g2_nor2_1
+Xhold hold SCLR hold_n VDD VSS sg13g2_nor2_1
 
 * doubler inputs
 * SEN, RSTB and HOLD are combined ahead of R's gate, because a two-input AND keeps the
