@@ -15,8 +15,8 @@ XM2 ckgb enl VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XM3 ckgb CLK n1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ CLK next to the output, enl is settled first
 XM4 n1 enl VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
-* CKG driver, about 20 fF of clock pins and wire
-XM5 CKG ckgb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 100 ps edges at ss, as fast as ckgb allows
+* CKG driver, about 16 fF of clock pins
+XM5 CKG ckgb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 90 ps edges (10 to 90 %) at ss_hot, set by ckgb
 XM6 CKG ckgb VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 
 * reset release on the first CKG rising edge, cleared at once by enl falling
