@@ -51,7 +51,7 @@ Xld13 ld13 code7 vddb 0 sg13g2_inv_1
 .ic v(xdut.xrx.xrst.a)={vdd/2} v(xdut.xrx.xrst.b)={vdd/2} v(xdut.xrx.xrst.qb)={vdd/2}
 
 .save i(vdda) i(vlogic)
-.tran 20p 60n 0 200p
+.tran 20p 60n 0 20p
 .meas tran idd_avg avg i(vdda) from=40n to=60n
 .meas tran idd_ua param='-idd_avg*1e6'
 .meas tran logic_avg avg i(vlogic) from=40n to=60n

@@ -289,3 +289,150 @@ Line shortened to 64 cells
 With 68 cells the line held 9.26 ns at ff_cold, where the longest residue is about 7.6 ns. With 64
 cells it holds 8.74 ns, still over the 8.4 ns that the plan asks for, and the DIR load and the CPU
 time of each run fall by 6 %.
+
+Clocked energy in precharged nodes and keepers
+----------------------------------------------
+
+The first TSPC flip-flops precharged a node every period whatever their data. With X low the rising
+flip-flop's b was discharged each period, with X high the falling one's, and the EN flip-flop's b
+toggled every period while enabled. Each edge also fought that node's keeper. A split-supply run of
+the clocked_energy bench at tt, armed, put 31 fJ a period in the EN flip-flop, 44 fJ in the rising
+synchronizer flip-flop, 28 fJ in the hold flip-flop and its clock inverter, 23 fJ in the clock gate
+and 59 fJ in the CKG driver, 183 fJ in all. Narrower precharged stages only took the rising
+flip-flop from 44 to 31 fJ and the falling one from 30 to 21 fJ, at a slower clock-to-Q, because the
+keepers on b cost about 8 fJ a period however weak. Both flip-flops are now two single-phase latches
+of two clocked stages each with no precharged node, so nothing inside moves while D is steady, and
+the keepers only fight real transitions. The armed energy is now 45.5 fJ a period, and a conversion
+of 31.7 periods takes 3.56 pJ at tt against 7.53 pJ before. The notes above on the synchronizer's
+settling and the clock-to-Q describe the first cells.
+
+Master stage lost to its keeper at ss_cold
+------------------------------------------
+
+In a run of the synchronizer alone, the new rising flip-flop's master, with two 0.5 um PMOS in series
+and 0.15/0.25 um keepers, charged b to only 0.31 V at ss_cold, so Y fell a period late. D only moves
+while CK is low in both uses of that flip-flop, so its master keepers are now 0.15/1 um, and the
+0.6 um stacks win at every corner. In the same runs the falling flip-flop's 0.4 um input stage let a
+follow X only 450 ps later at ss_cold, and b then missed the falling edge. Its stages are now 0.6 to
+0.8 um.
+
+Hold flip-flop clocked every period
+-----------------------------------
+
+The kit flip-flop that holds back the ninth residue was clocked by inverted CKG and cost 28 fJ a
+period in every state. Gating its clock with LAST still left about seven periods of a conversion at
+roughly 40 fJ each. It is now a NOR latch set by a pulse that is CKG low with LAST high and Y low.
+LAST and Y only move just after a rising CKG edge, so the pulse has no runt. The pulse former's share
+of a conversion went from 1.54 to 1.37 pJ at tt, and AIN still pulses exactly eight times.
+
+STOP clocked the accept flip-flop while disabled
+------------------------------------------------
+
+Every avalanche clocked the accept flip-flop while the channel was disabled, which cost 15.3 fC per
+stop at tt in the clocked_energy bench and 1.39 uA of the 3.36 uA disabled current. STOP now reaches
+the clock through an and2 with RSTB, which stays high across a re-arm, with STOP on the lower NMOS so
+that the node inside stays at VSS. A disabled stop now draws no charge that the run can resolve
+(0.0007 fC with a 10 ps time step), and the disabled current of the receiver, synchronizer and pulse
+former at ff, 1.32 V, 105 C fell from 1389 to 388 nA.
+
+Clock gate bench stopped on a small time step
+---------------------------------------------
+
+With the new cells, the clock_gate bench stopped with "time step too small" at the CLK falling edge
+158.5 ns in, at tt with trapezoidal integration and at ss_hot and ss_cold with gear at
+reltol = 1e-3. Every node was inside its rails at the time. The bench now runs with gear at
+reltol = 1e-4 and passes at every corner.
+
+Idle bench stopped in the supply ramp
+-------------------------------------
+
+With either the new clock receiver or the new flip-flops, the idle bench at ff_cold and 105 C stopped
+0.605 ns into its 1 ns ramp, with a time step too small on CLK or on the clock buffer's inner node.
+It also stopped with no ``.ic`` lines and with gear. With a 3 ns ramp the old cells stopped as well,
+at 2.39 ns. A 20 ps maximum time step ran both designs (3.01 uA before and 1.74 uA after, without
+the logic), so the bench now limits its step to 20 ps. With the 200 ps step the old design read
+3.36 uA.
+
+Enable clear made runt pulses
+-----------------------------
+
+To stop an EN flip-flop that powers up enabled from passing a CKG pulse, we tried clearing it while
+EN and CKG were both low. In clock_gate, EN falling 70 ps after a CLK rising edge cleared the
+flip-flop before CKG had risen, which left a 0.15 ns CKG pulse at ff_cold and 0.41 ns at ss_hot. A
+clear that cannot race CLK needs CLK itself, and a gate on CLK toggles while disabled, which we
+estimate at about 0.7 uA at ff, 1.32 V, 105 C. The clear was removed, and the power-up pulse is
+still open.
+
+Logic clocked on every edge
+---------------------------
+
+All 29 flip-flops of the first logic ran on CKG. Synthesized onto the kit's cells and replayed on
+transistors over a channel run at tt, the logic took 40.7 pJ of the worst stop's 72.0 pJ, against the
+40 pJ row, and 0.76 pJ a period while armed, when only the clock moves. The 8 pJ that the channel
+bench used to add for the logic was five times too low. Only the Y sampler now runs on every edge.
+The period counter and RAW_VALID sit behind a latch clock gate that is open while converting, the
+state and outputs behind one that opens on Y edges and transitions, and RAW and the code register
+behind one that opens on Y edges alone. The code register takes 2 CODE + N in odd cycles and
+2 CODE - N in even ones in place of counting every period. A replay of one case of the logic bench
+on the synthesized netlist at tt read 26.0 pJ a conversion for the first logic and 15.7 pJ for the
+gated one, still over the 10 pJ budget, because the CKG net and the latch gates cost about 0.2 pJ a
+period.
+
+BUSY sampled through every conversion
+-------------------------------------
+
+The first gated logic took BUSY on the convert gate's clock, so its flip-flop ran through every
+conversion although BUSY is only read while waiting to arm. It now runs on the event gate's clock,
+which is open while resting and waiting. The same replay went from 16.13 to 15.71 pJ a conversion
+and from 0.238 to 0.215 pJ a period armed, and the logic bench showed no change at the pins.
+
+Clock inverters duplicated by synthesis
+---------------------------------------
+
+Yosys's dfflibmap gives each falling-edge flip-flop and each latch that is transparent while CKG is
+low an inverter of its own, so CKG drove five inverters. An ``opt_merge`` after dfflibmap leaves one
+(136 cells become 132), and the same replay went from 15.71 to 15.03 pJ a conversion and from 0.215
+to 0.181 pJ a period armed.
+
+Logic bench stops on an LSB boundary
+------------------------------------
+
+The first sweep of the logic bench placed each stop in the middle of an LSB, which puts the eighth
+doubled residue exactly on a falling clock edge. The reference code then hung on floating-point
+rounding, and 248 of 256 stops changed code with the number of whole periods waited before the stop.
+The stops now sit a quarter of an LSB into each step, and each sweep gives every code once.
+
+Disabled current over the row with the logic in reset
+-----------------------------------------------------
+
+With the first logic synthesized onto kit cells on vdda and held in reset by RSTB, the idle bench read
+5.55 uA at ff, 1.32 V and 105 C, against 5 uA. The logic leaked 2.18 uA of that and the channel
+3.36 uA. SEN and LAST stayed below 40 uV, so the logic was really in reset. Clock gating does not
+help here, because CKG is stopped. The gated logic leaks 1.93 uA, and STOP gated by RSTB took the
+analog blocks under 2 uA.
+
+Channel runs went on without the logic library
+----------------------------------------------
+
+When build/logic/hs_logic.so was missing, d_cosim failed to load, yet ngspice ran all four channel
+runs to the end (16 minutes) and exited 0. Only the log check caught it. The channel bench now checks
+for the library before it starts any run.
+
+Synthesized outputs copied through buffers
+------------------------------------------
+
+Yosys kept four internal names (sen, last, done, raw_valid) and joined them to output bits by
+assignments, so insbuf added four buffers. Splitting the port vectors with ``splitnets -ports`` lets
+``opt_clean`` merge those nets into the ports, and the first logic's netlist went from 157 to 153
+cells.
+
+Supply current rings with trapezoidal integration
+-------------------------------------------------
+
+With ``method=trap`` the channel's supply current reverses slope on 62 % of the time steps of a
+channel run at tt, and the synthesized logic's on 41 %. The channel shows bursts of point-to-point
+ringing about 2 ns long after DONE and after SEN rises, and the logic a tall spike on both CKG edges
+with a short ring after the falling ones. Averaged over each step, which is what the trapezoidal
+integral of the energy uses, the pulses are clean. A 100 ps moving average moved the worst stop's
+figures by 0.000 pJ (channel) and 0.003 pJ (logic), so the energy figures stand. Plots of supply
+current need gear integration or such an average.

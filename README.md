@@ -89,11 +89,14 @@ doublers are idle. A stop 3 periods after EN rises is converted.
 |---|---|
 | `sg13_lv` devices at 1.2 V in place of 0.35 um CMOS at 3.3 V | the sensor's process |
 | 200 MHz reference, 8 bits of 5 ns | a 19.5 ps LSB, close to the original 20 ps |
-| 68 bidirectional stages of two tristate inverters, enables at the rails | the line holds 8.8 ns at ff_cold, and rail-side enables cut the error of period 2 tau from 22 to 4.6 ps rms at ss_hot |
+| 64 bidirectional stages of two tristate inverters, enables at the rails | the line holds 8.74 ns at ff_cold, and rail-side enables cut the error of period 2 tau from 22 to 4.6 ps rms at ss_hot |
+| DIR and DIRB shorted together when the front turns round, before their drivers take over | the reversal's nets cross mid-rail together, which cut the gain sigma at ss_hot from 0.51 % to 0.25 % and the doubling's fixed energy by a sixth |
 | eight doubling cycles, the ninth residue never doubled | a ninth doubling would toggle X a tenth time and start a conversion with no stop |
 | STOP taken by an accept flip-flop clocked by STOP | a second avalanche or a STOP already high at arming can't disturb a conversion |
 | EN sampled on the falling edge of the CLK pin ahead of the clock gate | only whole clock pulses reach the channel, for any EN phase |
-| TSPC synchronizer with a clear on every inner node and weak keepers | no node floats while the clock is gated off, and the first stage regenerates |
+| synchronizer of two single-phase-latch flip-flops with a clear and keepers | nothing inside switches while X is steady, no node floats while the clock is gated off, and the first stage regenerates |
+| STOP gated by the retimed enable ahead of the accept flip-flop | a disabled channel does not switch on avalanches, and a STOP held high across a re-arm makes no edge |
+| logic clocked by need, behind latch clock gates | the first logic, all on CKG, cost 40.7 pJ a conversion on the kit's transistors |
 | Y captured on the falling clock edge inside the logic | a clock tree in the routed logic can't put an edge of Y in the counters' setup and hold window |
 | SEN held low after a re-enable until both doublers are idle | a doubler still running after a short disable can't toggle X with no stop |
 
@@ -125,31 +128,34 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off. Only SIGNOFF PASS, its last line, is signed off |
 | ngspice 45 with XSPICE and its `vlnggen` script | every bench, and the logic through d_cosim |
-| Verilator 5 and g++ | the logic's d_cosim library, built from source |
+| Verilator 5 and g++ | the logic's d_cosim library and its self-checking bench, built from source |
+| Yosys with `read_slang` | the logic synthesized onto the kit's cells for the power benches |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models and standard cells |
 | Python 3.11 with numpy and pytest (`requirements.txt`) | measurement scripts and their tests |
 
 Two commands do the work on a fresh machine:
 
-    make        # builds the logic, converts the four stops at tt and prints the codes and their errors
+    make all    # builds the logic, converts the four stops at tt and prints the codes and their errors
     make test   # runs pytest, then signoff run on each configuration in signoff/
 
-`.ci/run` installs what CI needs and calls `make test`. One bench at one corner, while designing:
+`.ci/run` installs what CI needs and calls `make test`. `make` alone lists the targets. One bench at
+one corner, while designing:
 
-    signoff sim signoff/hemistep.toml channel --corner tt
+    make sim BENCH=channel CORNER=tt
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE |
-| `rtl/` | sequencer, counter and the d_cosim wrapper |
-| `benches/` | ngspice decks, and the SPAD front-end bench model |
-| `hemistep/` | measurement scripts: doubler fit, fine-code figures, channel runs, clock-gate pulses |
-| `tests/` | pytest tests of the measurement scripts |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
-| `mk/` | make fragment that builds the logic library |
+| `rtl/` | sequencer, code register, clock gate and the d_cosim wrapper |
+| `benches/` | ngspice decks, the logic's Verilator bench and the SPAD front-end bench model |
+| `hemistep/` | measurement scripts: doubler fit, fine-code figures, channel runs, clock-gate pulses, the logic bench, the netlist converter and the logic's energy |
+| `tests/` | pytest tests of the measurement scripts, and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | configurations of the runs outside CI (`make mismatch`, `make crossed`) |
+| `doc/` | design review table, design notes and the runs outside CI |
+| `mk/` | make fragments that build the logic library and the synthesized netlist |
 
 ## Known limitations
 
