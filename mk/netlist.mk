@@ -15,7 +15,7 @@ YOSYS           ?= yosys
 # another net.
 NETLIST_SCRIPT := \
   read_liberty -lib $(NETLIST_LIBERTY); \
-  read_slang $(abspath $(LOGIC_RTL)) --top $(LOGIC_TOP); \
+  read_slang -D SYNTHESIS $(abspath $(LOGIC_RTL)) --top $(LOGIC_TOP); \
   hierarchy -check -top $(LOGIC_TOP); \
   synth -top $(LOGIC_TOP) -flatten; \
   dfflibmap -liberty $(NETLIST_LIBERTY); \

@@ -8,6 +8,17 @@ module hs_clock_gate (
     output logic gated
 );
 
+`ifdef SYNTHESIS
+
+  // The kit's integrated gate, one cell in place of a latch, an AND and a clock inverter
+  sg13g2_lgcp_1 integrated (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gated)
+  );
+
+`else
+
   logic open;
 
   // The latch is transparent while clk is low and holds over the high phase, so an
@@ -18,5 +29,7 @@ module hs_clock_gate (
   end
 
   assign gated = clk & open;
+
+`endif
 
 endmodule

@@ -1,10 +1,11 @@
 `default_nettype none
 
 // The sequencer arms the channel with SEN, follows the nine edges of Y that make one
-// conversion and steers the code register. Only the Y sampler runs on every CKG edge.
+// conversion and steers the code register. Only one Y flip-flop runs on every CKG edge.
 // The period counter and RAW_VALID run behind a clock gate that is open while converting
-// and for one period after. The state, edge count, SEN, LAST, DONE and the BUSY sampler
-// run behind one that opens on each Y edge and on a timeout, and while resting or waiting.
+// and for one period after. The state, edge count, LAST, DONE, the BUSY sampler and the
+// second Y copy run behind one that opens on each Y edge and on a timeout, and while
+// resting or waiting. SEN is the state bit that is high in ARMED and CONVERT.
 
 module hs_sequencer (
     input  logic       ckg,
@@ -22,7 +23,7 @@ module hs_sequencer (
 );
 
   // state[0] is high in ARMED and CONVERT, and state[1] in CONVERT and REST, so the
-  // gate enables read single bits.
+  // gate enables and SEN read single bits.
   typedef enum logic [1:0] {
     WAIT    = 2'b00,
     ARMED   = 2'b01,
@@ -36,6 +37,7 @@ module hs_sequencer (
   logic       y_edge;
   logic       busy_fall;
   logic [2:0] edges;
+  logic [2:0] elapsed;
   logic       converting;
   logic       timeout;
   logic       step;
@@ -44,21 +46,18 @@ module hs_sequencer (
 
   // Y sampler
   // Y moves just after a rising edge of CKG, so we take it half a period later, and
-  // the rising-edge registers only see these copies. A clock-tree delay then cannot
+  // the rising-edge registers only see this copy. A clock-tree delay then cannot
   // put a Y edge in their setup and hold window.
   always_ff @(negedge ckg or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n)
       y_fall <= 1'b0;
-      y_last <= 1'b0;
-    end else begin
+    else
       y_fall <= y;
-      y_last <= y_fall;
-    end
   end
 
   assign y_edge     = y_fall ^ y_last;
   assign converting = state == CONVERT;
-  assign timeout    = converting && periods == 3'd7;
+  assign timeout    = converting && elapsed == 3'd7;
   assign step       = y_edge && state[0] && !timeout;
 
   // Clock gates
@@ -80,6 +79,10 @@ module hs_sequencer (
       .gated (count_clk)
   );
 
+  // The count reaches the adder and RAW only in a period with a Y edge, so they do
+  // not switch on every period of a cycle.
+  assign periods     = elapsed & {3{y_edge}};
+  assign sen         = state[0];
   assign count_clear = !converting;
   assign count_down  = !edges[0];
 
@@ -96,29 +99,31 @@ module hs_sequencer (
   // Period counter and RAW_VALID
   always_ff @(posedge convert_clk or negedge rst_n) begin
     if (!rst_n) begin
-      periods   <= 3'd0;
+      elapsed   <= 3'd0;
       raw_valid <= 1'b0;
     end else begin
-      periods   <= converting && !y_edge && !timeout ? periods + 3'd1 : 3'd0;
+      elapsed   <= converting && !y_edge && !timeout ? elapsed + 3'd1 : 3'd0;
       raw_valid <= converting && y_edge && !timeout;
     end
   end
 
   // State, edge count and outputs
+  // The event gate opens at every rising edge that finds a Y edge, because y_edge
+  // is either taken (step), met by a timeout or seen outside ARMED and CONVERT, so
+  // y_last follows y_fall one period late as a free-running copy would.
   always_ff @(posedge event_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= WAIT;
-      edges <= 3'd0;
-      sen   <= 1'b0;
-      last  <= 1'b0;
-      done  <= 1'b0;
+      state  <= WAIT;
+      edges  <= 3'd0;
+      last   <= 1'b0;
+      done   <= 1'b0;
+      y_last <= 1'b0;
     end else begin
+      y_last <= y_fall;
       case (state)
         WAIT: begin
-          if (!busy_fall) begin
-            sen   <= 1'b1;
+          if (!busy_fall)
             state <= ARMED;
-          end
         end
 
         ARMED: begin
@@ -133,7 +138,6 @@ module hs_sequencer (
           // Watchdog: a cycle of eight periods or more abandons the conversion
           // with no DONE, so a lost edge cannot lock the channel.
           if (timeout) begin
-            sen   <= 1'b0;
             last  <= 1'b0;
             state <= REST;
           end else if (y_edge) begin
@@ -144,7 +148,6 @@ module hs_sequencer (
               last <= 1'b1;
             if (edges == 3'd0) begin
               done  <= 1'b1;
-              sen   <= 1'b0;
               last  <= 1'b0;
               state <= REST;
             end
