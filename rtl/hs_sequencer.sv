@@ -2,10 +2,11 @@
 
 // The sequencer arms the channel with SEN, follows the nine edges of Y that make one
 // conversion and steers the code register. Only one Y flip-flop runs on every CKG edge.
-// The period counter and RAW_VALID run behind a clock gate that is open while converting
-// and for one period after. The state, edge count, LAST, DONE, the BUSY sampler and the
-// second Y copy run behind one that opens on each Y edge and on a timeout, and while
-// resting or waiting. SEN is the state bit that is high in ARMED and CONVERT.
+// The period counter runs behind a clock gate that is open while converting and for one
+// period after. The state, edge count, LAST, DONE, the BUSY sampler and the second Y copy
+// run behind one that opens on each Y edge and on a timeout, and while resting or waiting.
+// SEN is the state bit that is high in ARMED and CONVERT, and RAW_VALID is decoded from
+// a zero period count.
 
 module hs_sequencer (
     input  logic       ckg,
@@ -37,6 +38,7 @@ module hs_sequencer (
   logic       y_edge;
   logic       busy_fall;
   logic [2:0] edges;
+  logic       ended;
   logic [2:0] elapsed;
   logic       converting;
   logic       timeout;
@@ -96,16 +98,21 @@ module hs_sequencer (
       busy_fall <= busy;
   end
 
-  // Period counter and RAW_VALID
+  // Period counter
+  // A timeout holds the count at 7 until the channel rests, so that it does not reach
+  // zero while ended is still high.
   always_ff @(posedge convert_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      elapsed   <= 3'd0;
-      raw_valid <= 1'b0;
-    end else begin
-      elapsed   <= converting && !y_edge && !timeout ? elapsed + 3'd1 : 3'd0;
-      raw_valid <= converting && y_edge && !timeout;
-    end
+    if (!rst_n)
+      elapsed <= 3'd0;
+    else if (!timeout)
+      elapsed <= converting && !y_edge ? elapsed + 3'd1 : 3'd0;
   end
+
+  // RAW_VALID
+  // The count is zero for exactly the period after each Y edge, and ended marks the
+  // edges that close a cycle. A count that falls to zero only clears bits and one that
+  // leaves zero sets one bit, so the decode cannot glitch.
+  assign raw_valid = ended && elapsed == 3'd0;
 
   // State, edge count and outputs
   // The event gate opens at every rising edge that finds a Y edge, because y_edge
@@ -118,8 +125,10 @@ module hs_sequencer (
       last   <= 1'b0;
       done   <= 1'b0;
       y_last <= 1'b0;
+      ended  <= 1'b0;
     end else begin
       y_last <= y_fall;
+      ended  <= converting && !timeout;
       case (state)
         WAIT: begin
           if (!busy_fall)
