@@ -15,6 +15,8 @@ LIBRARY = cell_pins("""
 .ends
 .subckt sg13g2_tiehi L_HI VDD VSS
 .ends
+.subckt sg13g2_lgcp_1 GCLK CLK GATE VDD VSS
+.ends
 """)
 
 PORTS = " ".join(f"\\in[{bit}] ," for bit in range(4)) + " " + " ,".join(f"\\out[{bit}] " for bit in range(15))
@@ -64,6 +66,39 @@ def test_known_netlist_converts_in_the_kit_pin_order():
     assert "X_114_ CODE7 BUSY VDD VSS sg13g2_inv_1" in lines
     assert lines[-1] == ".ends hs_logic_cells"
     assert counts["sg13g2_inv_1"] == 14 and sum(counts.values()) == 17
+
+
+def test_integrated_clock_gate_converts_and_counts_as_sequential(tmp_path, capsys):
+    body = GOOD.replace("""  sg13g2_tiehi _04_ (""", """  sg13g2_lgcp_1 _05_ (
+    .CLK(\\in[0] ),
+    .GATE(\\in[3] ),
+    .GCLK(_00_)
+  );
+  sg13g2_tiehi _04_ (""").replace("""  sg13g2_inv_1 _01_ (
+    .A(\\in[0] ),
+    .Y(_00_)
+  );
+""", "")
+    text, counts = convert(body, LIBRARY)
+    assert "X_05_ n_00 CKG BUSY VDD VSS sg13g2_lgcp_1" in text.splitlines()
+    assert counts["sg13g2_lgcp_1"] == 1
+
+    cells, source = tmp_path / "cells.spice", tmp_path / "logic.v"
+    cells.write_text("".join(f".subckt {name} {' '.join(pins)}\n.ends\n" for name, pins in LIBRARY.items()))
+    source.write_text(body)
+    assert main(["netlist", str(source), str(cells), str(tmp_path / "logic.spice")]) == 0
+    assert "17 cells, 3 flip-flops and latches" in capsys.readouterr().out
+
+
+def test_clock_gate_with_a_pin_left_open_fails():
+    body = GOOD.replace("""  sg13g2_tiehi _04_ (""", """  sg13g2_lgcp_1 _05_ (
+    .CLK(\\in[0] ),
+    .GATE(),
+    .GCLK(_00_)
+  );
+  sg13g2_tiehi _04_ (""")
+    with pytest.raises(NetlistError):
+        convert(body, LIBRARY)
 
 
 def test_open_output_pin_gets_its_own_node():
