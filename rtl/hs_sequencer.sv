@@ -6,7 +6,7 @@
 // period after. The state, edge count, LAST, DONE, the BUSY sampler and the second Y copy
 // run behind one that opens on each Y edge and on a timeout, and while resting or waiting.
 // SEN is the state bit that is high in ARMED and CONVERT, and RAW_VALID is decoded from
-// a zero period count.
+// a zero period count. The period count is in Gray code, so one flip-flop toggles a period.
 
 module hs_sequencer (
     input  logic       ckg,
@@ -32,6 +32,8 @@ module hs_sequencer (
     REST    = 2'b10
   } state_t;
 
+  localparam logic [2:0] GRAY_7 = 3'b100;
+
   state_t     state;
   logic       y_fall;
   logic       y_last;
@@ -40,6 +42,7 @@ module hs_sequencer (
   logic [2:0] edges;
   logic       ended;
   logic [2:0] elapsed;
+  logic [2:0] isolated;
   logic       converting;
   logic       timeout;
   logic       step;
@@ -59,7 +62,7 @@ module hs_sequencer (
 
   assign y_edge     = y_fall ^ y_last;
   assign converting = state == CONVERT;
-  assign timeout    = converting && elapsed == 3'd7;
+  assign timeout    = converting && elapsed == GRAY_7;
   assign step       = y_edge && state[0] && !timeout;
 
   // Clock gates
@@ -83,7 +86,8 @@ module hs_sequencer (
 
   // The count reaches the adder and RAW only in a period with a Y edge, so they do
   // not switch on every period of a cycle.
-  assign periods     = elapsed & {3{y_edge}};
+  assign isolated    = elapsed & {3{y_edge}};
+  assign periods     = binary(isolated);
   assign sen         = state[0];
   assign count_clear = !converting;
   assign count_down  = !edges[0];
@@ -98,6 +102,16 @@ module hs_sequencer (
       busy_fall <= busy;
   end
 
+  function automatic logic [2:0] binary(input logic [2:0] gray);
+    return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
+  endfunction
+
+  function automatic logic [2:0] gray_step(input logic [2:0] gray);
+    logic [2:0] count;
+    count = binary(gray) + 3'd1;
+    return count ^ (count >> 1);
+  endfunction
+
   // Period counter
   // A timeout holds the count at 7 until the channel rests, so that it does not reach
   // zero while ended is still high.
@@ -105,7 +119,7 @@ module hs_sequencer (
     if (!rst_n)
       elapsed <= 3'd0;
     else if (!timeout)
-      elapsed <= converting && !y_edge ? elapsed + 3'd1 : 3'd0;
+      elapsed <= converting && !y_edge ? gray_step(elapsed) : 3'd0;
   end
 
   // RAW_VALID
