@@ -1,8 +1,8 @@
 `default_nettype none
 
-// Code register and RAW. Both load only on a Y edge of a conversion, from a clock gate
-// that opens for that period alone. The start edge clears the code, and each later edge
-// takes 2 CODE + N in odd cycles and 2 CODE - N in even ones, with N = periods + 1.
+// Code register and RAW. Both load only on a Y edge that ends a cycle, from a clock gate
+// that opens for that period alone. Each such edge takes 2 CODE + N in odd cycles and
+// 2 CODE - N in even ones, with N = periods + 1, and the first one reads CODE as zero.
 
 module hs_counter (
     input  logic       clk,
@@ -20,7 +20,7 @@ module hs_counter (
   // 2 CODE - N is 2 CODE + ~periods, because -(periods + 1) is the complement of
   // periods, so one 8-bit adder with the carry in as bit 0 serves both signs.
   assign term = {5'd0, periods} ^ {8{down}};
-  assign next = {code[6:0], ~down} + term;
+  assign next = {code[6:0] & {7{!clear}}, ~down} + term;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -28,7 +28,7 @@ module hs_counter (
       code <= 8'd0;
     end else begin
       raw  <= periods + 3'd1;
-      code <= clear ? 8'd0 : next;
+      code <= next;
     end
   end
 

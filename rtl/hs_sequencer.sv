@@ -80,7 +80,7 @@ module hs_sequencer (
 
   hs_clock_gate count_gate (
       .clk   (ckg),
-      .enable(step),
+      .enable(step && converting),
       .gated (count_clk)
   );
 
@@ -89,7 +89,7 @@ module hs_sequencer (
   assign isolated    = elapsed & {3{y_edge}};
   assign periods     = binary(isolated);
   assign sen         = state[0];
-  assign count_clear = !converting;
+  assign count_clear = edges == 3'd1;
   assign count_down  = !edges[0];
 
   // BUSY sampler
