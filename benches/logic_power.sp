@@ -8,7 +8,9 @@ Vddl vddl 0 PWL(0 0 1n {vdd})
 Vddo vddo 0 PWL(0 0 1n {vdd})
 
 * channel signals through kit buffers on the measured supply
-Xbckg ckg ckg_src vddl 0 sg13g2_buf_4
+* CKG stands for the logic's clock root, so it takes the smallest kit buffer whose edges at
+* the netlist's clock pins stay under 150 ps (buf_1: 145 ps rising, 107 ps falling, 10 to 90 %, tt).
+Xbckg ckg ckg_src vddl 0 sg13g2_buf_1
 Xbrst rstb rstb_src vddl 0 sg13g2_buf_1
 Xby y y_src vddl 0 sg13g2_buf_1
 Xbbusy busy busy_src vddl 0 sg13g2_buf_1
