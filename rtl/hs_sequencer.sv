@@ -2,11 +2,9 @@
 
 // The sequencer arms the channel with SEN, follows the nine edges of Y that make one
 // conversion and steers the code register. Only one Y flip-flop runs on every CKG edge.
-// The period counter runs behind a clock gate that is open while converting and for one
-// period after. The state, edge count, LAST, DONE, the BUSY sampler and the second Y copy
-// run behind one that opens on each Y edge and on a timeout, and while resting or waiting.
-// SEN is the state bit that is high in ARMED and CONVERT, and RAW_VALID is decoded from
-// a zero period count. The period count is in Gray code, so one flip-flop toggles a period.
+// A Gray-coded period counter runs behind a clock gate that is open while converting and
+// for one period after, and the state, edge count and outputs behind one that opens on
+// each Y edge and on a timeout, and while resting or waiting.
 
 module hs_sequencer (
     input  logic       ckg,
