@@ -436,3 +436,47 @@ with a short ring after the falling ones. Averaged over each step, which is what
 integral of the energy uses, the pulses are clean. A 100 ps moving average moved the worst stop's
 figures by 0.000 pJ (channel) and 0.003 pJ (logic), so the energy figures stand. Plots of supply
 current need gear integration or such an average.
+
+Energy row with the logic on transistors
+----------------------------------------
+
+With the logic synthesized onto the kit's cells and replayed on transistors over each stop's
+conversion, the energy row (40 pJ at tt, worst of four stops) is missed. Three attempts were
+recorded, each from a channel run at tt with trapezoidal integration at reltol = 1e-3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Channel (pJ)
+     - Logic (pJ)
+     - Whole (pJ)
+   * - first cut, all 29 flip-flops on CKG
+     - 31.3
+     - 40.7
+     - 72.0
+   * - 1. logic clocked by need behind latch clock gates
+     - 31.3
+     - 25.7
+     - 57.0
+   * - 2. kit clock gates, Gray period counter, decoded RAW_VALID, isolated adder
+     - 26.2
+     - 20.3
+     - 46.5
+   * - 3. DIR charge sharing, latch-pair clocked blocks, 64 cells
+     - 25.5
+     - 20.3
+     -
+
+The logic of attempt 1 is from a replay of stop1 of the first channel run with CKG through a
+``buf_4``, and the channel of attempt 2 had the first cut's clocked blocks and the doubler driver
+that shared charge at both edges.
+The whole channel of attempt 3 is the CI run's in ``README.md``. The logic still costs about 0.11 pJ
+a period armed and about 2 pJ at each of the nine Y edges. Of a replay of 21.3 pJ, the flip-flops
+took 9.3 pJ, the other cells 6.2 pJ, the three clock gates and their nets 3.7 pJ and the input
+buffers about 2.2 pJ. About 12 pJ is the floor of this logic's structure, four flip-flops and three
+clock gates on every period and about twenty flip-flops at each edge. Two routes remain, neither
+tried: a way of counting the cycles that loads fewer registers at each edge, and slower, longer data
+devices in the line, which the gain sigma's margin (0.30 % against 0.5 % at ss_cold) now allows and
+which would cut the energy per ns of residue and the number of cells. The row is listed in
+``signoff/pending`` with its figure.
