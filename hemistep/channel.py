@@ -13,7 +13,7 @@ import numpy as np
 
 from . import logic_power
 from .cycle import PERIOD, next_rising_after_fall
-from .edges import crossings as edge_crossings, read_columns
+from .edges import crossings as edge_crossings, read_table as read_wrdata
 from .fine_code import errors, fine_code_error, good_conversions, ready_error, stop_phase
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -108,11 +108,8 @@ def deck(run, folder, header, netlist):
 
 
 def read_table(path):
-    """Columns of a wrdata file, by name. A missing file, a missing column or a non-number fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    return read_columns(path, COLUMNS)
+    """Columns of a channel run's wrdata file, by name."""
+    return read_wrdata(path, COLUMNS)
 
 
 def crossings(times, values, level, rising=True):

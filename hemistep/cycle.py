@@ -32,6 +32,6 @@ def convert(stop, gain=2.0, offset=0.0, period=PERIOD, cycles=BITS, clock_delay=
 
 
 def code_of(counts):
-    """FCTR = sum of (-1)^(i-1) N_i 2^(8-i), modulo 256."""
+    """CODE = sum of (-1)^(i-1) N_i 2^(8-i), modulo 256."""
     total = sum((-1) ** index * count * 2 ** (BITS - 1 - index) for index, count in enumerate(counts))
     return total % 2**BITS

@@ -2,6 +2,7 @@
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -22,6 +23,13 @@ def read_columns(path, names=COLUMNS):
     if not np.all(np.isfinite(rows)):
         raise ValueError(f"{path} holds a value that is not a number")
     return {name: rows[:, header.index(name)] for name in names}
+
+
+def read_table(path, names):
+    """Named columns of a wrdata file. A missing file, a missing column or a non-number fails."""
+    if not Path(path).is_file():
+        raise ValueError(f"{path} is missing")
+    return read_columns(path, names)
 
 
 def crossings(time, value, level):

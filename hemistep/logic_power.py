@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .cycle import PERIOD
-from .edges import crossings, read_columns
+from .edges import crossings, read_table as read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "logic_power.sp"
@@ -79,11 +79,8 @@ def deck(channel, folder, header, cells, netlist=NETLIST):
 
 
 def read_table(path):
-    """Columns of a logic run's wrdata file. A missing file, a missing column or a non-number fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    return read_columns(path, COLUMNS)
+    """Columns of a logic run's wrdata file, by name."""
+    return read_wrdata(path, COLUMNS)
 
 
 def energy(times, current, start, end, vdd):
