@@ -1,0 +1,59 @@
+Runs outside CI
+===============
+
+These runs are too long for CI or go beyond the locked corners. All are on the schematic, with
+trapezoidal integration at reltol = 1e-3, made with ``signoff sim`` on 2026-12-20 by the make target
+named, on the commit named.
+
+Channel mismatch samples
+------------------------
+
+``make mismatch`` (``sweeps/mismatch.toml``) runs the channel bench at tt on eight fixed-seed
+mismatch samples, four stops each, with one common offset per sample. The logic runs in d_cosim
+only, because the energy row is judged on the nominal circuit. The run below, with seeds 1 to 4, was
+made on the cells of commit 4dd66a3, which are those of the current design. The logic was reworked for energy after
+it, with the same behaviour at its pins in the logic bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Codes of the four stops
+     - Fine-code error (LSB)
+     - First stop's error (LSB)
+     - Good conversions
+   * - 1
+     - 245, 87, 184, 25
+     - 0.894
+     - 0.757
+     - 4 of 4
+   * - 2
+     - 242, 84, 182, 24
+     - 0.391
+     - 0.305
+     - 4 of 4
+   * - 3
+     - 243, 84, 183, 24
+     - 0.810
+     - 0.318
+     - 4 of 4
+   * - 4
+     - 245, 87, 185, 26
+     - 0.402
+     - 0.056
+     - 4 of 4
+
+Every sample converted its four stops, with no stray conversion, and the worst fine-code error was
+0.894 LSB against the 6 LSB row. Samples 5 to 8 were started in the same run and stopped unfinished,
+because their processes competed with the CI run for the machine's cores, so only four of the eight
+samples are recorded. ``signoff/pending`` lists the other four.
+
+Crossed corners
+---------------
+
+``make crossed`` (``sweeps/crossed.toml``) runs each block's shortest bench at corners that cross
+process, supply, temperature and passives beyond the locked ones. The channel contains no kit
+resistor or capacitor, so the passive corners change nothing, and ss with bcs reads the same as
+ss_cold, and ff with wcs the same as ff_cold, to the last digit.
+
+CROSSED_TABLE

@@ -20,31 +20,37 @@ of two pulse-width doublers, carried from 0.35 um CMOS at 3.3 V and 100 MHz to `
 ## Results
 
 Every figure below is from the schematic, because no block is drawn yet. All come from the CI run of
-`signoff run signoff/hemistep.toml` on 2026-12-20 (`build/signoff/hemistep/spec/values.csv` of that
-run), with trapezoidal integration at reltol = 1e-3. The channel's energy includes the logic's 8 pJ
-budget as an estimate, because the logic runs in d_cosim and draws nothing from the simulated supply.
+`signoff run signoff/hemistep.toml` on 2026-12-20 on a clean clone of commit COMMIT, with
+trapezoidal integration at reltol = 1e-3. The channel's energy includes the logic synthesized onto
+the kit's cells and run on transistors over each stop's conversion, from the synthesized netlist
+without wiring.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Doubler gain, line fit over 2.5 to 7.5 ns | 1.98 to 2.02 | 2.0002 | 2.0005 | 2.0009 | 2.0006 |
-| Doubler residual after offset and gain removal | at most 15 ps rms | 6.3 | 5.4 | 8.4 | 2.8 |
-| Line span at the fast corner | at least 7.5 ns | | | | 9.10 |
-| Doubler gain sigma over mean, 30 mismatch samples | at most 0.5 % | 0.32 % | | | |
-| Fine-code error, four stops | at most 6 LSB | 0.30 | 0.45 | 1.35 | 0.53 |
-| Fine-code error of the first stop after enable | at most 6 LSB | 0.23 | 0.53 | 1.21 | 0.64 |
-| Good conversions of four stops, none extra | exactly 4 | 4 | 4 | 4 | 4 |
-| Energy per conversion, worst of four stops | at most 40 pJ | 39.3 (31.3 + 8.0 logic estimate) | | | |
-| Disabled supply current at 1.32 V, 105 C | at most 5 uA | | | | 3.36 |
-| Synchronizer first stage settled after the falling edge | at most 2300 ps | 328 | 587 | 887 | 203 |
-| Narrowest CKG pulse over 16 EN phases | at least 2 ns | 2.484 | 2.479 | 2.477 | 2.491 |
+| Doubler gain, line fit over 2.5 to 7.5 ns | 1.98 to 2.02 | 2.0013 | 2.0012 | 2.0008 | 2.0008 |
+| Doubler residual after offset and gain removal | at most 15 ps rms | 4.7 | 6.7 | 6.1 | 4.9 |
+| Line span at the fast corner | at least 7.5 ns | | | | 8.67 |
+| Doubler gain sigma over mean, 30 mismatch samples | at most 0.5 % | 0.248 % | 0.246 % | 0.295 % | 0.226 % |
+| Fine-code error, four stops | at most 6 LSB | FCE_TT | 0.99 | 0.41 | 0.50 |
+| Fine-code error of the first stop after enable | at most 6 LSB | RDY_TT | 0.03 | 0.03 | 0.66 |
+| Good conversions of four stops, none extra | exactly 4 | GC_TT | 4 | 4 | 4 |
+| Energy per conversion, worst of four stops | at most 40 pJ | ENERGY | | | |
+| Disabled supply current at 1.32 V, 105 C | at most 5 uA | | | | IDLE |
+| Logic bench, failed checks | 0 | 0 | | | |
+| Synchronizer first stage settled after the falling edge | at most 2300 ps | 472 | 773 | 852 | 271 |
+| Narrowest CKG pulse over 16 EN phases | at least 2 ns | 2.477 | 2.465 | 2.462 | 2.487 |
 
-The first nine rows are the specification's. The last two are the project's own rows for the
+The first ten rows are the specification's. The last two are the project's own rows for the
 synchronizer and the clock gate. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold
 (1.08 V, -40 C) and ff_cold (1.32 V, -40 C, and 105 C for the disabled current), with worst-case
-passives at ss and best-case at ff. The model's rows, the logic's rows and the 32-stop sweep are not
-built yet.
+passives at ss and best-case at ff. The energy row is missed, and is listed with its attempts in
+`signoff/pending` and `doc/design_notes.rst`. The model's rows, the logic's reset test and flow,
+and the 32-stop sweep are not built yet.
+
+ENERGY_SPLIT
 
 Rows still open, with their figures and reasons, are listed in `signoff/pending`, which CI prints.
+The runs outside CI (`make mismatch`, `make crossed`) are recorded in `doc/runs.rst`.
 
 ## Ports
 
@@ -68,8 +74,8 @@ The accepted stop toggles X. Y follows X at the first rising clock edge at least
 so the residue R = X xor Y lasts between half a period and one and a half periods. Doubler A stretches
 R to twice its width. Doubler B starts at the clock-aligned edge of Y and runs until A's pulse ends, so
 its output TB is twice the residue long and starts on a clock edge. The fall of TB toggles X again and
-starts the next cycle. The logic counts the clock periods N_i between edges of Y, up in odd cycles and
-down in even ones, and doubles its count between cycles. After eight cycles
+starts the next cycle. The logic counts the clock periods N_i between edges of Y, and at each edge its
+code register takes 2 CODE + N_i in odd cycles and 2 CODE - N_i in even ones. After eight cycles
 
     CODE = sum over i = 1..8 of (-1)^(i-1) N_i 2^(8-i)   (mod 256)
 
@@ -164,8 +170,10 @@ one corner, while designing:
   first stop to be converted 3 periods later.
 - The clock receiver's EN flip-flop has no reset. Until the first falling CLK edge after power-up it
   can come up enabled and pass one CKG pulse.
-- With the clock running and EN low, the EN flip-flop's inner nodes are pumped by CLK, so the
-  disabled current holds a small dynamic part (about 0.1 uA) besides leakage.
+- The energy row is missed with the logic on the kit's transistors (see Results), and the logic
+  costs about twice its 10 pJ budget.
+- At the crossed corners sf, 1.08 V, 105 C and fs, 1.08 V, -40 C the doubler's residual is 15.4 and
+  15.1 ps, over the 15 ps of the row (`doc/runs.rst`).
 - The fall-edge sigma(tau)/tau of a delay stage is 2.3 % at ss_cold, over the 2 % budget, and a line
   node carries 12.4 fF in mid-transition against a 12 fF budget.
 - The four stop phases of a run read a 3 % high loop gain as only 1.6 LSB, so that case is a listed
