@@ -480,3 +480,12 @@ tried: a way of counting the cycles that loads fewer registers at each edge, and
 devices in the line, which the gain sigma's margin (0.30 % against 0.5 % at ss_cold) now allows and
 which would cut the energy per ns of residue and the number of cells. The row is listed in
 ``signoff/pending`` with its figure.
+
+Idle bench over its time limit in CI
+------------------------------------
+
+With its time step held to 20 ps and the synthesized logic on transistors, the idle bench takes
+396 CPU seconds at ff_cold and 105 C (447 s of wall time alone on a clean clone of commit ae76dbe,
+3.60 uA). In the CI run of commit 9f10e22 it shared the machine with the channel runs of every
+corner and with the mismatch samples, at a load of about 30 on 8 cores, and it had not finished
+after its 20 minutes, so the disabled current had no value there. Its limit is now 60 minutes.

@@ -56,4 +56,69 @@ process, supply, temperature and passives beyond the locked ones. The channel co
 resistor or capacitor, so the passive corners change nothing, and ss with bcs reads the same as
 ss_cold, and ff with wcs the same as ff_cold, to the last digit.
 
-CROSSED_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - Doubler gain
+     - Doubler residual (ps)
+     - Synchronizer settle (ps)
+     - Narrowest CKG pulse (ns)
+   * - ss_cold_high
+     - ss, 1.32 V, -40 C, wcs
+     - 2.0012
+     - 7.2
+     - 414
+     - 2.475
+   * - ss_bcs
+     - ss, 1.08 V, -40 C, bcs
+     - 2.0008
+     - 6.1
+     - 852
+     - 2.462
+   * - ff_hot_low
+     - ff, 1.08 V, 105 C, bcs
+     - 2.0010
+     - 3.7
+     - 453
+     - 2.481
+   * - ff_wcs
+     - ff, 1.32 V, -40 C, wcs
+     - 2.0008
+     - 4.9
+     - 271
+     - 2.487
+   * - sf_hot
+     - sf, 1.08 V, 105 C
+     - 2.0017
+     - 15.4
+     - 516
+     - 2.470
+   * - sf_cold
+     - sf, 1.08 V, -40 C
+     - 2.0015
+     - 12.0
+     - 676
+     - 2.470
+   * - fs_hot
+     - fs, 1.08 V, 105 C
+     - 2.0018
+     - 13.9
+     - 593
+     - 2.476
+   * - fs_cold
+     - fs, 1.08 V, -40 C
+     - 2.0012
+     - 15.1
+     - 852
+     - 2.473
+
+The doubler's residual misses the 15 ps of its row at sf, 1.08 V, 105 C and at fs, 1.08 V, -40 C,
+where the rise and fall delays of a stage differ most. ``signoff/pending`` lists that miss, and the
+design notes record the driver attempts measured there. The gain, the synchronizer and the clock
+gate hold at every crossed corner. The doubler figures at sf and fs come from a copy of the tree
+whose cells equal those of commit e6c9457, and the others from runs on this tree on the same day.
+The idle bench was started at the crossed corners and stopped unfinished, and the channel bench was
+not run at them, both for lack of CPU time while the CI run went on, so the pulse former and the
+disabled current are not checked there.
