@@ -7,16 +7,16 @@
 * DIR and DIRB driven as perfect complements.
 
 * forward, A to B while DIR is high
-XPF2 pf DIRB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ enable, wide so that the data device sets tau
-XPF1 B A pf VDD sg13_lv_pmos w=1.0u l=0.19u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ L balances rise against fall
-XNF1 B A nf VSS sg13_lv_nmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ area sets the fall-edge sigma(tau)
-XNF2 nf DIR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.4 um raised the fall-edge sigma(tau)
+XPF2 pf DIRB VDD VDD sg13_lv_pmos w=0.68u l=0.13u ng=1 ad=0.2312p as=0.2312p pd=2.04u ps=2.04u $ enable, wide so that the data device sets tau
+XPF1 B A pf VDD sg13_lv_pmos w=0.75u l=0.24u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ L balances rise against fall
+XNF1 B A nf VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ area sets the fall-edge sigma(tau)
+XNF2 nf DIR VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ 0.4 um raised the fall-edge sigma(tau)
 
 * reverse, B to A while DIRB is high
-XPR2 pr DIR VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XPR1 A B pr VDD sg13_lv_pmos w=1.0u l=0.19u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNR1 A B nr VSS sg13_lv_nmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XNR2 nr DIRB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPR2 pr DIR VDD VDD sg13_lv_pmos w=0.68u l=0.13u ng=1 ad=0.2312p as=0.2312p pd=2.04u ps=2.04u
+XPR1 A B pr VDD sg13_lv_pmos w=0.75u l=0.24u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XNR1 A B nr VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNR2 nr DIRB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 
 * wire, estimate
 CB B VSS 0.5f

@@ -1,4 +1,4 @@
-* hs_delay_line: 64 hs_delay_cell stages with a terminated far end
+* hs_delay_line: 48 hs_delay_cell stages with a terminated far end
 
 .include hs_delay_cell.spice
 
@@ -52,27 +52,11 @@ X44 n43 n44 DIR DIRB VDD VSS hs_delay_cell
 X45 n44 n45 DIR DIRB VDD VSS hs_delay_cell
 X46 n45 n46 DIR DIRB VDD VSS hs_delay_cell
 X47 n46 n47 DIR DIRB VDD VSS hs_delay_cell
-X48 n47 n48 DIR DIRB VDD VSS hs_delay_cell
-X49 n48 n49 DIR DIRB VDD VSS hs_delay_cell
-X50 n49 n50 DIR DIRB VDD VSS hs_delay_cell
-X51 n50 n51 DIR DIRB VDD VSS hs_delay_cell
-X52 n51 n52 DIR DIRB VDD VSS hs_delay_cell
-X53 n52 n53 DIR DIRB VDD VSS hs_delay_cell
-X54 n53 n54 DIR DIRB VDD VSS hs_delay_cell
-X55 n54 n55 DIR DIRB VDD VSS hs_delay_cell
-X56 n55 n56 DIR DIRB VDD VSS hs_delay_cell
-X57 n56 n57 DIR DIRB VDD VSS hs_delay_cell
-X58 n57 n58 DIR DIRB VDD VSS hs_delay_cell
-X59 n58 n59 DIR DIRB VDD VSS hs_delay_cell
-X60 n59 n60 DIR DIRB VDD VSS hs_delay_cell
-X61 n60 n61 DIR DIRB VDD VSS hs_delay_cell
-X62 n61 n62 DIR DIRB VDD VSS hs_delay_cell
-X63 n62 n63 DIR DIRB VDD VSS hs_delay_cell
-X64 n63 FAR DIR DIRB VDD VSS hs_delay_cell
+X48 n47 FAR DIR DIRB VDD VSS hs_delay_cell
 
 * far end
-* The end cell drives FAR back to its rest level (low, node 64 is even) while DIR is low,
+* The end cell drives FAR back to its rest level (low, node 48 is even) while DIR is low,
 * so the returning front starts from rest even after a front has reached FAR.
-X65 FAR VDD DIR DIRB VDD VSS hs_delay_cell
+X49 FAR VDD DIR DIRB VDD VSS hs_delay_cell
 
 .ends hs_delay_line

@@ -62,10 +62,10 @@ XPE DIR eqb DIRB VDD sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u
 * launch
 * A forward half cell with its input tied low pulls START high while DIR is high.
 * The NMOS pair never conducts and stays to give START the load of a line node.
-XPL2 pl DIRB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XPL1 START VSS pl VDD sg13_lv_pmos w=1.0u l=0.19u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNL1 START VSS nl VSS sg13_lv_nmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XNL2 nl DIR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPL2 pl DIRB VDD VDD sg13_lv_pmos w=0.68u l=0.13u ng=1 ad=0.2312p as=0.2312p pd=2.04u ps=2.04u
+XPL1 START VSS pl VDD sg13_lv_pmos w=0.75u l=0.24u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XNL1 START VSS nl VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNL2 nl DIR VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 
 * line
 XLINE START FAR DIR DIRB VDD VSS hs_delay_line
