@@ -5,11 +5,12 @@
 .subckt hs_doubler IN OUT VDD VSS
 
 * direction driver
-* DIR and DIRB each carry about 0.25 pF. When IN falls and the front must turn round, the
-* drivers turn off and a transmission gate shorts the two nets for about 140 ps at tt, so they
-* cross mid-rail together and are driven on from about mid-rail. When IN rises the window is
-* shorter than the gate delays and eq stays under 0.3 V. Sharing at that edge as well saved
-* more energy but raised the error of period 2 tau at the sf and fs corners to 26 to 30 ps.
+* DIR and DIRB each carry the enable gates of the whole line. When IN falls and the front
+* must turn round, the drivers turn off and a transmission gate shorts the two nets for about
+* 140 ps at tt, so they cross mid-rail together and are driven on from about mid-rail. When IN
+* rises the window is shorter than the gate delays and eq stays under 0.3 V. Sharing at that
+* edge as well saved more energy but raised the error of period 2 tau at the sf and fs corners
+* to 26 to 30 ps.
 XNA a IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on the kit gate that drives IN
 XPA a IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
