@@ -2,32 +2,52 @@
 
 // Code register and RAW. Both load only on a Y edge that ends a cycle, from a clock gate
 // that opens for that period alone. Each such edge takes 2 CODE + N in odd cycles and
-// 2 CODE - N in even ones, with N = periods + 1, and the first one reads CODE as zero.
+// 2 CODE - N in even ones, and the first one reads CODE as zero. N comes in as count,
+// which is zero outside the half period before a load, so between loads the sum is just
+// the shifted code and no carry moves.
 
 module hs_counter (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       clear,
     input  logic       down,
-    input  logic [2:0] periods,
+    input  logic [2:0] count,
     output logic [2:0] raw,
     output logic [7:0] code
 );
 
-  logic [7:0] term;
+  logic [7:0] base;
+  logic [3:0] low;
+  logic       carry;
+  logic       borrow;
+  logic [4:0] ones;
+  logic [4:0] zeros;
+  logic [4:0] flip;
   logic [7:0] next;
 
-  // 2 CODE - N is 2 CODE + ~periods, because -(periods + 1) is the complement of
-  // periods, so one 8-bit adder with the carry in as bit 0 serves both signs.
-  assign term = {5'd0, periods} ^ {8{down}};
-  assign next = {code[6:0] & {7{!clear}}, ~down} + term;
+  assign base = {code[6:0] & {7{!clear}}, 1'b0};
+
+  // Low three bits
+  // N only reaches these bits, and the upper five take at most a carry or a borrow.
+  assign low    = down ? {1'b0, base[2:0]} - {1'b0, count} : {1'b0, base[2:0]} + {1'b0, count};
+  assign carry  = !down && low[3];
+  assign borrow = down && low[3];
+
+  // Upper five bits
+  // A carry flips each bit above a run of ones, and a borrow each bit above a run of
+  // zeros, counted from bit 3 up.
+  assign ones  = {&base[6:3], &base[5:3], &base[4:3], base[3], 1'b1};
+  assign zeros = {~|base[6:3], ~|base[5:3], ~|base[4:3], !base[3], 1'b1};
+
+  assign flip = ({5{carry}} & ones) | ({5{borrow}} & zeros);
+  assign next = {base[7:3] ^ flip, low[2:0]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       raw  <= 3'd0;
       code <= 8'd0;
     end else begin
-      raw  <= periods + 3'd1;
+      raw  <= count;
       code <= next;
     end
   end

@@ -16,7 +16,7 @@ module hs_logic (
   logic       count_clk;
   logic       count_clear;
   logic       count_down;
-  logic [2:0] periods;
+  logic [2:0] count;
 
   // Inputs: CKG, RSTB, Y, BUSY from bit 0 up
   hs_sequencer sequencer (
@@ -31,7 +31,7 @@ module hs_logic (
       .count_clk  (count_clk),
       .count_clear(count_clear),
       .count_down (count_down),
-      .periods    (periods)
+      .count      (count)
   );
 
   hs_counter counter (
@@ -39,7 +39,7 @@ module hs_logic (
       .rst_n  (in[1]),
       .clear  (count_clear),
       .down   (count_down),
-      .periods(periods),
+      .count  (count),
       .raw    (raw),
       .code   (code)
   );

@@ -3,8 +3,9 @@
 // The sequencer arms the channel with SEN, follows the nine edges of Y that make one
 // conversion and steers the code register. Only one Y flip-flop runs on every CKG edge.
 // A Gray-coded period counter runs behind a clock gate that is open while converting and
-// for one period after, and the state, edge count and outputs behind one that opens on
-// each Y edge and on a timeout, and while resting or waiting.
+// for one period after, and the edge count behind one that opens on each Y edge and on a
+// timeout, and while resting or waiting. The state and outputs, and the code register,
+// sit behind gates on that event clock that open only at the edges that can change them.
 
 module hs_sequencer (
     input  logic       ckg,
@@ -18,7 +19,7 @@ module hs_sequencer (
     output logic       count_clk,
     output logic       count_clear,
     output logic       count_down,
-    output logic [2:0] periods
+    output logic [2:0] count
 );
 
   // state[0] is high in ARMED and CONVERT, and state[1] in CONVERT and REST, so the
@@ -43,9 +44,10 @@ module hs_sequencer (
   logic [2:0] isolated;
   logic       converting;
   logic       timeout;
-  logic       step;
+  logic       status_change;
   logic       convert_clk;
   logic       event_clk;
+  logic       status_clk;
 
   // Y sampler
   // Y moves just after a rising edge of CKG, so we take it half a period later, and
@@ -61,7 +63,6 @@ module hs_sequencer (
   assign y_edge     = y_fall ^ y_last;
   assign converting = state == CONVERT;
   assign timeout    = converting && elapsed == GRAY_7;
-  assign step       = y_edge && state[0] && !timeout;
 
   // Clock gates
   hs_clock_gate convert_gate (
@@ -72,28 +73,42 @@ module hs_sequencer (
 
   hs_clock_gate event_gate (
       .clk   (ckg),
-      .enable(step || timeout || !state[0]),
+      .enable(y_edge || timeout || !state[0]),
       .gated (event_clk)
   );
 
+  // The state and the code register sit on gates below the event gate, so they add no
+  // latch on CKG, and each of their enables only has to be steady while event_clk is low.
+  // Their flip-flops capture about one gate delay after the event flip-flops launch, which
+  // the clock-to-Q of y_last and edges and the logic behind them cover.
+  hs_clock_gate status_gate (
+      .clk   (event_clk),
+      .enable(status_change),
+      .gated (status_clk)
+  );
+
   hs_clock_gate count_gate (
-      .clk   (ckg),
-      .enable(step && converting),
+      .clk   (event_clk),
+      .enable(y_edge && converting && !timeout),
       .gated (count_clk)
   );
 
-  // The count reaches the adder and RAW only in a period with a Y edge, so they do
-  // not switch on every period of a cycle.
+  // Once converting, the state and outputs only move on a timeout and on the second,
+  // seventh and ninth edges.
+  assign status_change = !converting || timeout || edges == 3'd0 || edges == 3'd1 || edges == 3'd6;
+
+  // The count N reaches the adder and RAW only in a period with a Y edge, so they do
+  // not switch on every period of a cycle, and it is zero in the others.
   assign isolated    = elapsed & {3{y_edge}};
-  assign periods     = binary(isolated);
+  assign count       = y_edge ? binary(isolated) + 3'd1 : 3'd0;
   assign sen         = state[0];
   assign count_clear = edges == 3'd1;
   assign count_down  = !edges[0];
 
   // BUSY sampler
-  // BUSY is only read in WAIT, and the event gate is open there and in the period
+  // BUSY is only read in WAIT, and the status gate is open there and in the period
   // before, so the falling edge of the gated clock samples it in time.
-  always_ff @(negedge event_clk or negedge rst_n) begin
+  always_ff @(negedge status_clk or negedge rst_n) begin
     if (!rst_n)
       busy_fall <= 1'b1;
     else
@@ -105,9 +120,9 @@ module hs_sequencer (
   endfunction
 
   function automatic logic [2:0] gray_step(input logic [2:0] gray);
-    logic [2:0] count;
-    count = binary(gray) + 3'd1;
-    return count ^ (count >> 1);
+    logic [2:0] value;
+    value = binary(gray) + 3'd1;
+    return value ^ (value >> 1);
   endfunction
 
   // Period counter
@@ -126,21 +141,35 @@ module hs_sequencer (
   // leaves zero sets one bit, so the decode cannot glitch.
   assign raw_valid = ended && elapsed == 3'd0;
 
-  // State, edge count and outputs
-  // The event gate opens at every rising edge that finds a Y edge, because y_edge
-  // is either taken (step), met by a timeout or seen outside ARMED and CONVERT, so
-  // y_last follows y_fall one period late as a free-running copy would.
+  // Edge count
+  // The event gate opens at every rising edge that finds a Y edge, because y_edge is
+  // in its enable, so y_last follows y_fall one period late as a free-running copy
+  // would. In ARMED and CONVERT the gate opens on nothing else but a timeout, so the
+  // blocks below need not test y_edge again.
   always_ff @(posedge event_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state  <= WAIT;
       edges  <= 3'd0;
-      last   <= 1'b0;
-      done   <= 1'b0;
       y_last <= 1'b0;
-      ended  <= 1'b0;
     end else begin
       y_last <= y_fall;
-      ended  <= converting && !timeout;
+      // The count of edges seen runs from 1 to 8 in three bits, so the ninth edge
+      // finds it at 0.
+      if (state == ARMED)
+        edges <= 3'd1;
+      else if (converting && !timeout)
+        edges <= edges + 3'd1;
+    end
+  end
+
+  // State and outputs
+  always_ff @(posedge status_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= WAIT;
+      last  <= 1'b0;
+      done  <= 1'b0;
+      ended <= 1'b0;
+    end else begin
+      ended <= converting && !timeout;
       case (state)
         WAIT: begin
           if (!busy_fall)
@@ -148,11 +177,8 @@ module hs_sequencer (
         end
 
         ARMED: begin
-          if (y_edge) begin
-            done  <= 1'b0;
-            edges <= 3'd1;
-            state <= CONVERT;
-          end
+          done  <= 1'b0;
+          state <= CONVERT;
         end
 
         CONVERT: begin
@@ -161,10 +187,7 @@ module hs_sequencer (
           if (timeout) begin
             last  <= 1'b0;
             state <= REST;
-          end else if (y_edge) begin
-            // The count of edges seen runs from 1 to 8 in three bits, so the
-            // ninth edge finds it at 0.
-            edges <= edges + 3'd1;
+          end else begin
             if (edges == 3'd6)
               last <= 1'b1;
             if (edges == 3'd0) begin
