@@ -2,7 +2,7 @@
 
 // The sequencer arms the channel with SEN, follows the nine edges of Y that make one
 // conversion and steers the code register. Only one Y flip-flop runs on every CKG edge.
-// A Gray-coded period counter runs behind a clock gate that is open while converting and
+// A binary period counter runs behind a clock gate that is open while converting and
 // for one period after, and the edge count behind one that opens on each Y edge and on a
 // timeout, and while resting or waiting. The state and outputs, and the code register,
 // sit behind gates on that event clock that open only at the edges that can change them.
@@ -30,8 +30,6 @@ module hs_sequencer (
     CONVERT = 2'b11,
     REST    = 2'b10
   } state_t;
-
-  localparam logic [2:0] GRAY_7 = 3'b100;
 
   state_t     state;
   logic       y_fall;
@@ -62,7 +60,7 @@ module hs_sequencer (
 
   assign y_edge     = y_fall ^ y_last;
   assign converting = state == CONVERT;
-  assign timeout    = converting && elapsed == GRAY_7;
+  assign timeout    = converting && elapsed == 3'd7;
 
   // Clock gates
   hs_clock_gate convert_gate (
@@ -100,7 +98,7 @@ module hs_sequencer (
   // The count N reaches the adder and RAW only in a period with a Y edge, so they do
   // not switch on every period of a cycle, and it is zero in the others.
   assign isolated    = elapsed & {3{y_edge}};
-  assign count       = y_edge ? binary(isolated) + 3'd1 : 3'd0;
+  assign count       = y_edge ? isolated + 3'd1 : 3'd0;
   assign sen         = state[0];
   assign count_clear = edges == 3'd1;
   assign count_down  = !edges[0];
@@ -115,24 +113,15 @@ module hs_sequencer (
       busy_fall <= busy;
   end
 
-  function automatic logic [2:0] binary(input logic [2:0] gray);
-    return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
-  endfunction
-
-  function automatic logic [2:0] gray_step(input logic [2:0] gray);
-    logic [2:0] value;
-    value = binary(gray) + 3'd1;
-    return value ^ (value >> 1);
-  endfunction
-
   // Period counter
   // A timeout holds the count at 7 until the channel rests, so that it does not reach
-  // zero while ended is still high.
+  // zero while ended is still high. The count is binary, because a Gray count switches
+  // fewer flip-flops but its decode and increment cost more than that saves.
   always_ff @(posedge convert_clk or negedge rst_n) begin
     if (!rst_n)
       elapsed <= 3'd0;
     else if (!timeout)
-      elapsed <= converting && !y_edge ? gray_step(elapsed) : 3'd0;
+      elapsed <= converting && !y_edge ? elapsed + 3'd1 : 3'd0;
   end
 
   // RAW_VALID
