@@ -1,8 +1,8 @@
 `default_nettype none
 
 // The sequencer arms the channel with SEN, follows the nine edges of Y that make one
-// conversion and steers the code register. Only one Y flip-flop runs on every CKG edge.
-// A binary period counter runs behind a clock gate that is open while converting and
+// conversion and steers the code register. Only the Y latch runs on every CKG edge.
+// A Gray-coded period counter runs behind a clock gate that is open while converting and
 // for one period after, and the edge count behind one that opens on each Y edge and on a
 // timeout, and while resting or waiting. The state and outputs, and the code register,
 // sit behind gates on that event clock that open only at the edges that can change them.
@@ -31,6 +31,8 @@ module hs_sequencer (
     REST    = 2'b10
   } state_t;
 
+  localparam logic [2:0] GRAY_7 = 3'b100;
+
   state_t     state;
   logic       y_fall;
   logic       y_last;
@@ -48,19 +50,29 @@ module hs_sequencer (
   logic       status_clk;
 
   // Y sampler
-  // Y moves just after a rising edge of CKG, so we take it half a period later, and
-  // the rising-edge registers only see this copy. A clock-tree delay then cannot
-  // put a Y edge in their setup and hold window.
-  always_ff @(negedge ckg or negedge rst_n) begin
+  // Y moves just after a rising edge of CKG, while this latch is shut, so its output
+  // moves at the falling edge as a falling-edge flip-flop's would, with no clock
+  // inverter. The rising-edge registers only see this copy, so a clock-tree delay
+  // cannot put a Y edge in their setup and hold window.
+`ifdef SYNTHESIS
+  sg13g2_dllrq_1 y_latch (
+      .D      (y),
+      .GATE_N (ckg),
+      .RESET_B(rst_n),
+      .Q      (y_fall)
+  );
+`else
+  always_latch begin
     if (!rst_n)
-      y_fall <= 1'b0;
-    else
-      y_fall <= y;
+      y_fall = 1'b0;
+    else if (!ckg)
+      y_fall = y;
   end
+`endif
 
   assign y_edge     = y_fall ^ y_last;
   assign converting = state == CONVERT;
-  assign timeout    = converting && elapsed == 3'd7;
+  assign timeout    = converting && elapsed == GRAY_7;
 
   // Clock gates
   hs_clock_gate convert_gate (
@@ -97,8 +109,20 @@ module hs_sequencer (
 
   // The count N reaches the adder and RAW only in a period with a Y edge, so they do
   // not switch on every period of a cycle, and it is zero in the others.
-  assign isolated    = elapsed & {3{y_edge}};
-  assign count       = y_edge ? isolated + 3'd1 : 3'd0;
+`ifdef SYNTHESIS
+  // Kit cells, so that synthesis cannot move the isolation behind the decode, where
+  // elapsed would switch it every period.
+  for (genvar bit_index = 0; bit_index < 3; bit_index++) begin : isolation
+    sg13g2_and2_1 gate (
+        .A(elapsed[bit_index]),
+        .B(y_edge),
+        .X(isolated[bit_index])
+    );
+  end
+`else
+  assign isolated = elapsed & {3{y_edge}};
+`endif
+  assign count       = y_edge ? binary(isolated) + 3'd1 : 3'd0;
   assign sen         = state[0];
   assign count_clear = edges == 3'd1;
   assign count_down  = !edges[0];
@@ -113,15 +137,24 @@ module hs_sequencer (
       busy_fall <= busy;
   end
 
+  function automatic logic [2:0] binary(input logic [2:0] gray);
+    return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
+  endfunction
+
+  function automatic logic [2:0] gray_step(input logic [2:0] gray);
+    logic [2:0] value;
+    value = binary(gray) + 3'd1;
+    return value ^ (value >> 1);
+  endfunction
+
   // Period counter
   // A timeout holds the count at 7 until the channel rests, so that it does not reach
-  // zero while ended is still high. The count is binary, because a Gray count switches
-  // fewer flip-flops but its decode and increment cost more than that saves.
+  // zero while ended is still high.
   always_ff @(posedge convert_clk or negedge rst_n) begin
     if (!rst_n)
       elapsed <= 3'd0;
     else if (!timeout)
-      elapsed <= converting && !y_edge ? elapsed + 3'd1 : 3'd0;
+      elapsed <= converting && !y_edge ? gray_step(elapsed) : 3'd0;
   end
 
   // RAW_VALID
