@@ -489,3 +489,83 @@ With its time step held to 20 ps and the synthesized logic on transistors, the i
 3.60 uA). In the CI run of commit 9f10e22 it shared the machine with the channel runs of every
 corner and with the mismatch samples, at a load of about 30 on 8 cores, and it had not finished
 after its 20 minutes, so the disabled current had no value there. Its limit is now 60 minutes.
+
+Logic energy spent at the Y edges
+---------------------------------
+
+A replay of stop1 of the CI run at tt through the synthesized logic, with each cell on its own
+supply, put 20.68 pJ in the logic from the stop to DONE (33.3 periods, nine Y edges) and 111 fJ a
+period while armed. About 1.5 pJ of it came at each Y edge. Every edge clocked the state, LAST, DONE,
+ended and the BUSY sampler, although they only change at four of the nine. The count gate sat on CKG
+and cost 14 fJ a period while shut, and the Y sampler and its clock inverter took 28 fJ a period.
+After each load the adder also worked out 2 CODE + 1 or 2 CODE - 1, because its sign and the shifted
+code moved at the same edge.
+
+The count gate and a new status gate for the state and outputs now take their clock from the event
+gate instead of CKG, so neither latch moves while the event gate is shut. The status gate opens on
+the arming edge, on the second, seventh and ninth edges, on a timeout and while resting or waiting.
+N now reaches only the low three code bits and is zero between loads, so the sum is then just the
+shifted code and the upper five bits take at most one carry or borrow. Y is taken by a ``dllrq``
+latch that is open while CKG is low. Y only moves just after a rising edge, while the latch is shut,
+so the latch's output moves at the falling edge as the flip-flop's did, and the sampler costs
+14 fJ a period with no inverter. Each step was replayed on its own netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Logic (pJ)
+     - Armed (fJ a period)
+     - Cells
+   * - first gated logic
+     - 20.68
+     - 111.4
+     - 124
+   * - count gate under the event gate
+     - 19.40
+     - 90.1
+     - 121
+   * - and the status gate
+     - 18.71
+     - 90.1
+     - 127
+   * - and N into the low code bits only
+     - 18.47
+     - 90.1
+     - 126
+   * - same, binary period counter
+     - 18.29
+     - 90.0
+     - 119
+   * - same, Gray counter with its count isolated by kit and2 cells
+     - 18.77
+     - 90.1
+     - 129
+   * - same, binary counter with kit and2 cells
+     - 19.78
+     - 90.1
+     - 125
+   * - Gray counter, kit and2 cells and the Y latch (kept)
+     - 17.53
+     - 75.6
+     - 120
+   * - binary counter and the Y latch
+     - 18.05
+     - 75.5
+     - 118
+   * - Gray counter and the Y latch, no kit and2 cells
+     - 17.86
+     - 75.5
+     - 124
+
+Each replay raised DONE with the channel and held code 85, and the logic bench's pin trace was the
+same as the first logic's in every case. The rows with and without the latch show how much synthesis
+alone moves the figure. Their netlists differ only in the Y sampler, yet the logic cells other than
+the sampler went from 4.02 to 4.40 pJ with the binary counter and from 5.52 to 4.77 pJ with the Gray
+counter and kit and2 cells, so differences under about 0.7 pJ between netlists do not rank the
+counters or the kit and2 cells. The latch itself took 0.67 pJ of a conversion against 1.19 pJ for
+the flip-flop and inverter it replaced.
+
+The logic still misses its 10 pJ budget. The Y latch, the convert gate and its three flip-flops, the
+shut event gate and the CKG buffer take about 0.20 pJ a period, which is 6.8 pJ of a conversion, and
+each Y edge still costs about 1.2 pJ, most of it in the fifteen flip-flops that every edge must load.
