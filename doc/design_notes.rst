@@ -505,10 +505,8 @@ The count gate and a new status gate for the state and outputs now take their cl
 gate instead of CKG, so neither latch moves while the event gate is shut. The status gate opens on
 the arming edge, on the second, seventh and ninth edges, on a timeout and while resting or waiting.
 N now reaches only the low three code bits and is zero between loads, so the sum is then just the
-shifted code and the upper five bits take at most one carry or borrow. Y is taken by a ``dllrq``
-latch that is open while CKG is low. Y only moves just after a rising edge, while the latch is shut,
-so the latch's output moves at the falling edge as the flip-flop's did, and the sampler costs
-14 fJ a period with no inverter. Each step was replayed on its own netlist:
+shifted code and the upper five bits take at most one carry or borrow. Each step was replayed on
+its own netlist:
 
 .. list-table::
    :header-rows: 1
@@ -529,7 +527,7 @@ so the latch's output moves at the falling edge as the flip-flop's did, and the 
      - 18.71
      - 90.1
      - 127
-   * - and N into the low code bits only
+   * - and N into the low code bits only (kept)
      - 18.47
      - 90.1
      - 126
@@ -545,7 +543,7 @@ so the latch's output moves at the falling edge as the flip-flop's did, and the 
      - 19.78
      - 90.1
      - 125
-   * - Gray counter, kit and2 cells and the Y latch (kept)
+   * - Gray counter, kit and2 cells and a Y latch
      - 17.53
      - 75.6
      - 120
@@ -563,9 +561,16 @@ same as the first logic's in every case. The rows with and without the latch sho
 alone moves the figure. Their netlists differ only in the Y sampler, yet the logic cells other than
 the sampler went from 4.02 to 4.40 pJ with the binary counter and from 5.52 to 4.77 pJ with the Gray
 counter and kit and2 cells, so differences under about 0.7 pJ between netlists do not rank the
-counters or the kit and2 cells. The latch itself took 0.67 pJ of a conversion against 1.19 pJ for
-the flip-flop and inverter it replaced.
+counters or the kit and2 cells.
 
-The logic still misses its 10 pJ budget. The Y latch, the convert gate and its three flip-flops, the
-shut event gate and the CKG buffer take about 0.20 pJ a period, which is 6.8 pJ of a conversion, and
-each Y edge still costs about 1.2 pJ, most of it in the fifteen flip-flops that every edge must load.
+The Y latch (a ``dllrq`` open while CKG is low) took 0.67 pJ of a conversion against 1.19 pJ for the
+falling-edge flip-flop and clock inverter, and 14 fJ a period armed against 28 fJ. It was not kept.
+The latch shuts at the rising edge, just when Y moves, and only the synchronizer's clock-to-Q keeps
+the new Y out. Once the flow's clock tree delays the logic's CKG by more than that, Y passes the open
+latch straight into the setup and hold window of the rising-edge registers, which is the hazard that
+the falling-edge flip-flop was placed to avoid. The binary counter was not kept either, because the
+Gray count lets RAW_VALID be decoded without a glitch and the difference is inside the noise.
+
+The logic still misses its 10 pJ budget. The Y sampler, the convert gate and its three flip-flops,
+the shut event gate and the CKG buffer take about 0.21 pJ a period, and each Y edge still costs
+about 1.2 pJ, most of it in the fifteen flip-flops that every edge must load.

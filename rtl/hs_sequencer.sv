@@ -1,7 +1,7 @@
 `default_nettype none
 
 // The sequencer arms the channel with SEN, follows the nine edges of Y that make one
-// conversion and steers the code register. Only the Y latch runs on every CKG edge.
+// conversion and steers the code register. Only one Y flip-flop runs on every CKG edge.
 // A Gray-coded period counter runs behind a clock gate that is open while converting and
 // for one period after, and the edge count behind one that opens on each Y edge and on a
 // timeout, and while resting or waiting. The state and outputs, and the code register,
@@ -50,25 +50,15 @@ module hs_sequencer (
   logic       status_clk;
 
   // Y sampler
-  // Y moves just after a rising edge of CKG, while this latch is shut, so its output
-  // moves at the falling edge as a falling-edge flip-flop's would, with no clock
-  // inverter. The rising-edge registers only see this copy, so a clock-tree delay
-  // cannot put a Y edge in their setup and hold window.
-`ifdef SYNTHESIS
-  sg13g2_dllrq_1 y_latch (
-      .D      (y),
-      .GATE_N (ckg),
-      .RESET_B(rst_n),
-      .Q      (y_fall)
-  );
-`else
-  always_latch begin
+  // Y moves just after a rising edge of CKG, so we take it half a period later, and
+  // the rising-edge registers only see this copy. A clock-tree delay then cannot
+  // put a Y edge in their setup and hold window.
+  always_ff @(negedge ckg or negedge rst_n) begin
     if (!rst_n)
-      y_fall = 1'b0;
-    else if (!ckg)
-      y_fall = y;
+      y_fall <= 1'b0;
+    else
+      y_fall <= y;
   end
-`endif
 
   assign y_edge     = y_fall ^ y_last;
   assign converting = state == CONVERT;
@@ -109,19 +99,7 @@ module hs_sequencer (
 
   // The count N reaches the adder and RAW only in a period with a Y edge, so they do
   // not switch on every period of a cycle, and it is zero in the others.
-`ifdef SYNTHESIS
-  // Kit cells, so that synthesis cannot move the isolation behind the decode, where
-  // elapsed would switch it every period.
-  for (genvar bit_index = 0; bit_index < 3; bit_index++) begin : isolation
-    sg13g2_and2_1 gate (
-        .A(elapsed[bit_index]),
-        .B(y_edge),
-        .X(isolated[bit_index])
-    );
-  end
-`else
-  assign isolated = elapsed & {3{y_edge}};
-`endif
+  assign isolated    = elapsed & {3{y_edge}};
   assign count       = y_edge ? binary(isolated) + 3'd1 : 3'd0;
   assign sen         = state[0];
   assign count_clear = edges == 3'd1;
