@@ -290,6 +290,52 @@ With 68 cells the line held 9.26 ns at ff_cold, where the longest residue is abo
 cells it holds 8.74 ns, still over the 8.4 ns that the plan asks for, and the DIR load and the CPU
 time of each run fall by 6 %.
 
+Line slowed for energy
+----------------------
+
+With the logic on transistors the energy row was missed by 6 pJ, and the doublings were the largest
+part of the channel's 25.5 pJ. The energy per ns of residue goes with the current of the data
+devices, and the fixed part of a doubling with the enable gates on DIR and DIRB, so a slower cell
+needs fewer cells and less of both. We tried two slower cells on the doubler bench at every corner.
+The cell column gives W/L in um of the data NMOS and data PMOS, then the widths of the enable NMOS
+and PMOS (L = 0.13 um). The residual is at tt, ss_hot, ss_cold and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Cells
+     - Fixed at tt (pJ)
+     - Per ns at tt (pJ)
+     - Residual (ps)
+     - Span at ff_cold (ns)
+   * - 0.4/0.4, 1.0/0.19, 0.6, 0.9
+     - 64
+     - 0.616
+     - 0.117
+     - 4.7, 6.7, 6.1, 4.9
+     - 8.67
+   * - 0.4/0.5, 1.0/0.24, 0.6, 0.9
+     - 48
+     - 0.510
+     - 0.104
+     - 6.7 at tt, 4.8 at ff_cold
+     - 8.44
+   * - 0.3/0.5, 0.75/0.24, 0.45, 0.68 (kept)
+     - 48
+     - 0.442
+     - 0.079
+     - 7.2, 8.5, 7.9, 4.2
+     - 8.48
+
+Longer data devices alone made tau 30 % longer but cut the energy per ns by only 11 %, because
+their gates load the nodes more. Scaling every width by three quarters as well keeps the ratio of
+enable to data device, and with it the balance of rise and fall. On 30 samples the kept cell's gain
+sigma over mean is 0.360 % at ss_cold and 0.339 % at ss_hot, against 0.295 % and 0.246 % before. The
+worst stop of the channel bench at tt went from 25.5 to 19.5 pJ without the logic (``signoff sim``
+of the channel at tt on commit 89370aa). The price is at the crossed corners, where the residual
+reads 17.3 ps at sf, 1.08 V, 105 C and 21.3 ps at fs, 1.08 V, -40 C, against 15.4 and 15.1 ps before.
+
 Clocked energy in precharged nodes and keepers
 ----------------------------------------------
 
