@@ -487,8 +487,8 @@ Energy row with the logic on transistors
 ----------------------------------------
 
 With the logic synthesized onto the kit's cells and replayed on transistors over each stop's
-conversion, the energy row (40 pJ at tt, worst of four stops) is missed. Three attempts were
-recorded, each from a channel run at tt with trapezoidal integration at reltol = 1e-3:
+conversion, the energy row (40 pJ at tt, worst of four stops) was missed at first. Four attempts
+were recorded, each from a channel run at tt with trapezoidal integration at reltol = 1e-3:
 
 .. list-table::
    :header-rows: 1
@@ -511,21 +511,24 @@ recorded, each from a channel run at tt with trapezoidal integration at reltol =
      - 46.5
    * - 3. DIR charge sharing, latch-pair clocked blocks, 64 cells
      - 25.5
-     - 20.3
-     -
+     - 20.7
+     - 46.2
+   * - 4. slower cell on 48 cells, state and code gates under the event gate
+     - 19.5
+     - 18.7
+     - 38.2
 
 The logic of attempt 1 is from a replay of stop1 of the first channel run with CKG through a
 ``buf_4``, and the channel of attempt 2 had the first cut's clocked blocks and the doubler driver
 that shared charge at both edges.
-The whole channel of attempt 3 is the CI run's in ``README.md``. The logic still costs about 0.11 pJ
-a period armed and about 2 pJ at each of the nine Y edges. Of a replay of 21.3 pJ, the flip-flops
-took 9.3 pJ, the other cells 6.2 pJ, the three clock gates and their nets 3.7 pJ and the input
-buffers about 2.2 pJ. About 12 pJ is the floor of this logic's structure, four flip-flops and three
-clock gates on every period and about twenty flip-flops at each edge. Two routes remain, neither
-tried: a way of counting the cycles that loads fewer registers at each edge, and slower, longer data
-devices in the line, which the gain sigma's margin (0.30 % against 0.5 % at ss_cold) now allows and
-which would cut the energy per ns of residue and the number of cells. The row is listed in
-``signoff/pending`` with its figure.
+The whole channel of attempt 3 is from the CI run of commit 9f10e22. After it, a replay with each
+logic cell on its own supply put 9.3 pJ of 21.3 pJ in the flip-flops, 6.2 pJ in the other cells,
+3.7 pJ in the three clock gates and their nets and about 2.2 pJ in the input buffers, with about
+2 pJ at each of the nine Y edges. Attempt 4 took both routes that were left. The slower cell is
+described under Line slowed for energy, and the logic's gates under Logic energy spent at the Y
+edges. Its figures are from ``signoff sim`` of the channel at tt on commit 6816268, and the row is
+met with 1.8 pJ to spare. The 36.5 pJ that the design aims at is still missed, because the logic
+takes 18.7 pJ against its 10 pJ share, and ``signoff/pending`` lists that aim.
 
 Idle bench over its time limit in CI
 ------------------------------------

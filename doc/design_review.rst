@@ -154,9 +154,10 @@ row says so and ``signoff/pending`` holds it.
      - A 20 pJ budget for the doublings needs half the DIR load, and halving the enables' area raises
        the gain sigma at ss_cold past the 0.5 % row, which now holds at every corner.
      - serious
-     - The enables keep their size. DIR and DIRB share their charge at each doubler edge, which
-       cuts the doubling's fixed energy by a quarter without touching the cell. The gain sigma is
-       run at every corner.
+     - The enables keep their ratio to the data devices. DIR and DIRB share their charge when the
+       front turns round, and the cell is slower, with longer data devices and every width at three
+       quarters, so 48 cells hold the span. The doubling's fixed energy fell from 0.744 to 0.442 pJ
+       at tt, and the gain sigma, run at every corner, reads 0.360 % at ss_cold.
      - channel bench ``energy_pj`` at tt, ``doubler_mc`` with 30 samples at every corner
    * - R4
      - The logic's 1.5 uA disabled budget had no means, because CKG is already stopped while

@@ -67,58 +67,61 @@ ss_cold, and ff with wcs the same as ff_cold, to the last digit.
      - Narrowest CKG pulse (ns)
    * - ss_cold_high
      - ss, 1.32 V, -40 C, wcs
-     - 2.0012
-     - 7.2
+     - 1.9997
+     - 8.4
      - 414
      - 2.475
    * - ss_bcs
      - ss, 1.08 V, -40 C, bcs
-     - 2.0008
-     - 6.1
+     - 2.0014
+     - 7.9
      - 852
      - 2.462
    * - ff_hot_low
      - ff, 1.08 V, 105 C, bcs
-     - 2.0010
-     - 3.7
+     - 2.0020
+     - 5.4
      - 453
      - 2.481
    * - ff_wcs
      - ff, 1.32 V, -40 C, wcs
-     - 2.0008
-     - 4.9
+     - 2.0006
+     - 4.2
      - 271
      - 2.487
    * - sf_hot
      - sf, 1.08 V, 105 C
-     - 2.0017
-     - 15.4
+     - 1.9996
+     - 17.3
      - 516
      - 2.470
    * - sf_cold
      - sf, 1.08 V, -40 C
-     - 2.0015
-     - 12.0
+     - 2.0007
+     - 11.7
      - 676
      - 2.470
    * - fs_hot
      - fs, 1.08 V, 105 C
-     - 2.0018
-     - 13.9
+     - 2.0015
+     - 17.8
      - 593
      - 2.476
    * - fs_cold
      - fs, 1.08 V, -40 C
-     - 2.0012
-     - 15.1
+     - 2.0032
+     - 21.3
      - 852
      - 2.473
 
-The doubler's residual misses the 15 ps of its row at sf, 1.08 V, 105 C and at fs, 1.08 V, -40 C,
-where the rise and fall delays of a stage differ most. ``signoff/pending`` lists that miss, and the
-design notes record the driver attempts measured there. The gain, the synchronizer and the clock
-gate hold at every crossed corner. The doubler figures at sf and fs come from a copy of the tree
-whose cells equal those of commit e6c9457, and the others from runs on this tree on the same day.
-The idle bench was started at the crossed corners and stopped unfinished, and the channel bench was
-not run at them, both for lack of CPU time while the CI run went on, so the pulse former and the
-disabled current are not checked there.
+The doubler's residual misses the 15 ps of its row at sf, 1.08 V, 105 C, at fs, 1.08 V, 105 C and at
+fs, 1.08 V, -40 C, where the rise and fall delays of a stage differ most. The doubler figures are
+from one ``signoff sim sweeps/crossed.toml doubler`` run at all eight corners on the 48-cell line of
+commit 89370aa (the slower cell described in the design notes under Line slowed for energy). On the
+64-cell line before it the residual was 15.4, 13.9 and 15.1 ps at those corners and 12.0 ps at sf,
+1.08 V, -40 C, so the slower cell, kept for the energy row, made the skewed corners worse.
+``signoff/pending`` lists that miss. The gain, the synchronizer and the clock gate hold at every
+crossed corner. The synchronizer and clock gate columns are from the earlier ``make crossed`` run,
+on clocked blocks that have not changed since. The idle bench was started at the crossed corners and
+stopped unfinished, and the channel bench was not run at them, both for lack of CPU time, so the
+pulse former and the disabled current are not checked there.

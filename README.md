@@ -109,7 +109,8 @@ doublers are idle. A stop 3 periods after EN rises is converted.
 |---|---|
 | `sg13_lv` devices at 1.2 V in place of 0.35 um CMOS at 3.3 V | the sensor's process |
 | 200 MHz reference, 8 bits of 5 ns | a 19.5 ps LSB, close to the original 20 ps |
-| 64 bidirectional stages of two tristate inverters, enables at the rails | the line holds 8.74 ns at ff_cold, and rail-side enables cut the error of period 2 tau from 22 to 4.6 ps rms at ss_hot |
+| 48 bidirectional stages of two tristate inverters, enables at the rails | the line holds 8.48 ns at ff_cold, and rail-side enables cut the error of period 2 tau from 22 to 4.6 ps rms at ss_hot |
+| slow stages, with long data devices and every width three quarters of the first cell's | a doubling takes about 30 % less energy, because fewer cells load DIR and each carries less current |
 | DIR and DIRB shorted together when the front turns round, before their drivers take over | the reversal's nets cross mid-rail together, which cut the gain sigma at ss_hot from 0.51 % to 0.25 % and the doubling's fixed energy by a sixth |
 | eight doubling cycles, the ninth residue never doubled | a ninth doubling would toggle X a tenth time and start a conversion with no stop |
 | STOP taken by an accept flip-flop clocked by STOP | a second avalanche or a STOP already high at arming can't disturb a conversion |
