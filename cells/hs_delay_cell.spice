@@ -7,7 +7,7 @@
 * DIR and DIRB driven as perfect complements.
 
 * Every width is three quarters of the first cell's and the data devices are longer, which
-* makes tau a third longer. The line needs 48 cells in place of 64, and a doubling takes about
+* makes tau about 30 % longer. The line needs 48 cells in place of 64, and a doubling takes about
 * 30 % less energy. The enables keep their ratio to the data devices, so rise and fall stay
 * balanced.
 

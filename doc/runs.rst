@@ -10,9 +10,9 @@ Channel mismatch samples
 
 ``make mismatch`` (``sweeps/mismatch.toml``) runs the channel bench at tt on eight fixed-seed
 mismatch samples, four stops each, with one common offset per sample. The logic runs in d_cosim
-only, because the energy row is judged on the nominal circuit. The run below, with seeds 1 to 4, was
-made on the cells of commit 4dd66a3, which are those of the current design. The logic was reworked for energy after
-it, with the same behaviour at its pins in the logic bench.
+only, because the energy row is judged on the nominal circuit. The run below is that command with
+``-j 1``, on commit 54411c8, whose cells are those of the current design (the 48-cell line). The
+logic's gates were reworked after it, with the same behaviour at its pins in the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -23,30 +23,50 @@ it, with the same behaviour at its pins in the logic bench.
      - First stop's error (LSB)
      - Good conversions
    * - 1
-     - 245, 87, 184, 25
-     - 0.894
-     - 0.757
+     - 244, 84, 184, 23
+     - 1.439
+     - 1.296
      - 4 of 4
    * - 2
-     - 242, 84, 182, 24
-     - 0.391
-     - 0.305
+     - 240, 83, 180, 22
+     - 0.526
+     - 0.701
      - 4 of 4
    * - 3
-     - 243, 84, 183, 24
-     - 0.810
-     - 0.318
+     - 242, 84, 183, 23
+     - 1.162
+     - 0.292
      - 4 of 4
    * - 4
-     - 245, 87, 185, 26
-     - 0.402
-     - 0.056
+     - 240, 84, 182, 25
+     - 1.958
+     - 2.611
+     - 4 of 4
+   * - 5
+     - 238, 82, 179, 20
+     - 0.940
+     - 1.254
+     - 4 of 4
+   * - 6
+     - 239, 82, 180, 23
+     - 1.392
+     - 1.677
+     - 4 of 4
+   * - 7
+     - 244, 88, 183, 28
+     - 1.665
+     - 1.405
+     - 4 of 4
+   * - 8
+     - 239, 83, 179, 24
+     - 2.125
+     - 1.931
      - 4 of 4
 
-Every sample converted its four stops, with no stray conversion, and the worst fine-code error was
-0.894 LSB against the 6 LSB row. Samples 5 to 8 were started in the same run and stopped unfinished,
-because their processes competed with the CI run for the machine's cores, so only four of the eight
-samples are recorded. ``signoff/pending`` lists the other four.
+Every sample converted its four stops, with no stray conversion. The worst fine-code error was
+2.125 LSB and the worst first stop 2.611 LSB, against the 6 LSB rows. On the 64-cell line, four
+samples of an earlier run read at most 0.894 LSB, so the smaller devices of the slower cell show
+here as they do in the gain sigma.
 
 Crossed corners
 ---------------
