@@ -20,22 +20,21 @@ of two pulse-width doublers, carried from 0.35 um CMOS at 3.3 V and 100 MHz to `
 ## Results
 
 Every figure below is from the schematic, because no block is drawn yet. All come from the CI run of
-`signoff run signoff/hemistep.toml` on 2026-12-20 on a clean clone of commit 9f10e22, with
-trapezoidal integration at reltol = 1e-3. The channel's energy includes the logic synthesized onto
-the kit's cells and run on transistors over each stop's conversion, from the synthesized netlist
-without wiring.
+`.ci/run` on 2026-12-20 on a clean clone of commit 13bd003, with trapezoidal integration at
+reltol = 1e-3. The channel's energy and the disabled current include the logic synthesized onto the
+kit's cells and run on transistors, from the synthesized netlist without wiring.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Doubler gain, line fit over 2.5 to 7.5 ns | 1.98 to 2.02 | 2.0013 | 2.0012 | 2.0008 | 2.0008 |
-| Doubler residual after offset and gain removal | at most 15 ps rms | 4.7 | 6.7 | 6.1 | 4.9 |
-| Line span at the fast corner | at least 7.5 ns | | | | 8.67 |
-| Doubler gain sigma over mean, 30 mismatch samples | at most 0.5 % | 0.248 % | 0.246 % | 0.295 % | 0.226 % |
-| Fine-code error, four stops | at most 6 LSB | 0.41 | 0.99 | 0.41 | 0.50 |
-| Fine-code error of the first stop after enable | at most 6 LSB | 0.42 | 0.03 | 0.03 | 0.66 |
+| Doubler gain, line fit over 2.5 to 7.5 ns | 1.98 to 2.02 | 1.9992 | 2.0010 | 2.0014 | 2.0006 |
+| Doubler residual after offset and gain removal | at most 15 ps rms | 7.2 | 8.5 | 7.9 | 4.2 |
+| Line span at the fast corner | at least 7.5 ns | | | | 8.48 |
+| Doubler gain sigma over mean, 30 mismatch samples | at most 0.5 % | 0.286 % | 0.339 % | 0.360 % | 0.233 % |
+| Fine-code error, four stops | at most 6 LSB | 0.56 | 0.74 | 0.63 | 0.59 |
+| Fine-code error of the first stop after enable | at most 6 LSB | 0.75 | 0.30 | 0.03 | 0.67 |
 | Good conversions of four stops, none extra | exactly 4 | 4 | 4 | 4 | 4 |
-| Energy per conversion, worst of four stops | at most 40 pJ | 46.2, missed (25.5 channel and 20.7 logic) | | | |
-| Disabled supply current at 1.32 V, 105 C | at most 5 uA | | | | 3.60 (1.84 logic) |
+| Energy per conversion, worst of four stops | at most 40 pJ | 38.2 (19.5 channel and 18.7 logic) | | | |
+| Disabled supply current at 1.32 V, 105 C | at most 5 uA | | | | 3.23 (1.82 logic) |
 | Logic bench, failed checks | 0 | 0 | | | |
 | Synchronizer first stage settled after the falling edge | at most 2300 ps | 472 | 773 | 852 | 271 |
 | Narrowest CKG pulse over 16 EN phases | at least 2 ns | 2.477 | 2.465 | 2.462 | 2.487 |
@@ -43,28 +42,26 @@ without wiring.
 The first ten rows are locked. The last two are the project's own rows for the synchronizer and
 the clock gate. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold
 (1.08 V, -40 C) and ff_cold (1.32 V, -40 C, and 105 C for the disabled current), with worst-case
-passives at ss and best-case at ff. In that CI run the idle bench ran past its 20-minute limit while
-the machine was shared, so the disabled current is from a `signoff sim` run of the idle bench on a
-clean clone of commit ae76dbe, which gives it 60 minutes. The energy row is missed, and is listed with its attempts in
-`signoff/pending` and `doc/design_notes.rst`. The model's rows, the logic's reset test and flow,
-and the 32-stop sweep are not built yet.
+passives at ss and best-case at ff. Both planted faults were caught in that run. The model's rows,
+the logic's reset test and flow, and the 32-stop sweep are not built yet.
 
 The energy of the worst stop (stop 1) splits as below at tt. The clocked analog part is from the
-clocked_energy bench (3.56 pJ over a 31.7-period conversion) and the doublings are the rest. A
-doubling costs 0.616 pJ fixed and 0.117 pJ per ns of residue at tt, by the doubler bench's fit of
-each pulse's energy against its width.
+clocked_energy bench (3.56 pJ over a 31.7-period conversion, on the same clocked blocks) and the
+doublings are the rest. A doubling costs 0.442 pJ fixed and 0.079 pJ per ns of residue at tt, by the
+doubler bench's fit of each pulse's energy against its width.
 
 | Part | Energy at tt |
 |---|---|
-| Channel, from the channel bench's supply | 25.5 pJ |
+| Channel, from the channel bench's supply | 19.5 pJ |
 | of which the clocked analog parts, from the clocked_energy bench | about 3.6 pJ |
-| of which the doublings and the rest, by difference | about 22 pJ |
-| Logic synthesized onto kit cells, on transistors, without wiring | 20.7 pJ |
-| Whole channel | 46.2 pJ |
-| A period while armed and waiting for a stop, channel and logic | 0.168 pJ (0.057 and 0.111) |
+| of which the doublings and the rest, by difference | about 15.9 pJ |
+| Logic synthesized onto kit cells, on transistors, without wiring | 18.7 pJ |
+| Whole channel | 38.2 pJ |
+| A period while armed and waiting for a stop, channel and logic | 0.147 pJ (0.057 and 0.090) |
 
-Rows still open, with their figures and reasons, are listed in `signoff/pending`, which CI prints.
-The runs outside CI (`make mismatch`, `make crossed`) are recorded in `doc/runs.rst`.
+The design aims at 36.5 pJ, with 10 pJ for the logic, and that aim is still missed. Rows and aims
+still open, with their figures and reasons, are listed in `signoff/pending`, which CI prints. The
+runs outside CI (`make mismatch`, `make crossed`) are recorded in `doc/runs.rst`.
 
 ## Ports
 
@@ -123,26 +120,26 @@ doublers are idle. A stop 3 periods after EN rises is converted.
 
 ## CPU time
 
-One thread per ngspice run on this machine (8 cores). The channel's figures are from the CI run
-named under Results, in which other runs shared the machine, so they read high. The others are from
-``signoff sim`` runs on 2026-12-20, named in the last column.
+One thread per ngspice run on this machine (8 cores). The figures from the CI run named under
+Results read high, because other runs shared the machine. The sync, clock_gate and clocked_energy
+figures are from `signoff sim` runs earlier on 2026-12-20, on the same clocked blocks.
 
 | Bench | What one run simulates | CPU time of one run | Run |
 |---|---|---|---|
-| doubler | 24 widths and the 12 ns span pulse, 344 ns | 237 s | `signoff sim` at tt |
-| doubler_mc | one mismatch sample, 50 ns (30 samples at each corner) | about 34 s | `signoff sim` at tt, 2 samples, machine shared |
-| channel | four stops, one ngspice process each, 250 to 290 ns each | 517 to 847 s a stop | CI run, every corner |
-| channel, logic at tt | the synthesized logic over each stop's run | 717 to 881 s a stop | CI run, tt |
-| idle | 60 ns disabled, logic in reset, 20 ps steps | 396 s | `signoff sim` at ff_cold, 105 C |
+| doubler | 24 widths and the 12 ns span pulse, 344 ns | about 150 s of wall time | CI run |
+| doubler_mc | one mismatch sample, 50 ns (30 samples at each corner) | 14 to 47 s, 22 s on average | CI run |
+| channel | four stops, one ngspice process each, 250 to 290 ns each | 428 to 643 s a stop | CI run, every corner |
+| channel, logic at tt | the synthesized logic over each stop's run | 625 to 760 s a stop | CI run, tt |
+| idle | 60 ns disabled, logic in reset, 20 ps steps | 712 s | CI run, ff_cold at 105 C |
 | sync | 12 bisection runs and 61 steps of 1 ps, 7 ns each | about 78 s | `signoff sim`, four corners |
 | clock_gate | 16 enable phases, 501 ns | about 47 s | `signoff sim`, four corners |
 | clocked_energy | a 31.7-period conversion, armed and disabled windows | about 108 s | `signoff sim` at tt and ss_hot |
 | logic | Verilator build and 522 cases | about 19 s, mostly the build | `signoff sim` |
 
 At tt the channel bench runs its four logic runs after the channel runs, so one conversion with its
-logic costs about 25 CPU minutes there. The whole CI run, from a clean clone with the package
-installs, took 81 minutes of wall time on 8 cores on 2026-12-20, while the mismatch samples and
-other runs used the same cores.
+logic costs about 23 CPU minutes there. The whole CI run, from a clean clone with the package
+installs, took 46 minutes of wall time on 8 cores on 2026-12-20, while the last two mismatch samples
+used four of the cores for its first 20 minutes.
 
 ## Building and testing
 
