@@ -620,6 +620,7 @@ latch straight into the setup and hold window of the rising-edge registers, whic
 the falling-edge flip-flop was placed to avoid. The binary counter was not kept either, because the
 Gray count lets RAW_VALID be decoded without a glitch and the difference is inside the noise.
 
-The logic still misses its 10 pJ budget. The Y sampler, the convert gate and its three flip-flops,
-the shut event gate and the CKG buffer take about 0.21 pJ a period, and each Y edge still costs
-about 1.2 pJ, most of it in the fifteen flip-flops that every edge must load.
+In the CI run of commit 13bd003 the kept logic reads 18.7 pJ over stop 1 of the 48-cell line, a
+conversion of 34.3 periods. It still misses its 10 pJ budget. The Y sampler, the convert gate and
+its three flip-flops, the shut event gate and the CKG buffer take about 0.21 pJ a period, and each Y
+edge still costs about 1.2 pJ, most of it in the fifteen flip-flops that every edge must load.
