@@ -90,7 +90,7 @@ code register takes 2 CODE + N_i in odd cycles and 2 CODE - N_i in even ones. Af
 
     CODE = sum over i = 1..8 of (-1)^(i-1) N_i 2^(8-i)   (mod 256)
 
-For example, in the CI run a stop at 0.086 of the period gave N = 3, 3, 3, 4, 4, 4, 3, 3 and CODE = 243 at tt. The
+For example, in the CI run a stop at 0.086 of the period gave N = 3, 3, 3, 4, 3, 3, 4, 3 and CODE = 241 at tt. The
 ideal code falls by one for each LSB that the stop comes later in the period. The raw counts give the
 unwrapped value, and a conversion whose code disagrees with them is not counted as good.
 
