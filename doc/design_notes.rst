@@ -296,9 +296,11 @@ Line slowed for energy
 With the logic on transistors the energy row was missed by 6 pJ, and the doublings were the largest
 part of the channel's 25.5 pJ. The energy per ns of residue goes with the current of the data
 devices, and the fixed part of a doubling with the enable gates on DIR and DIRB, so a slower cell
-needs fewer cells and less of both. We tried two slower cells on the doubler bench at every corner.
-The cell column gives W/L in um of the data NMOS and data PMOS, then the widths of the enable NMOS
-and PMOS (L = 0.13 um). The residual is at tt, ss_hot, ss_cold and ff_cold.
+needs fewer cells and less of both. We tried two slower cells on the schematic, with ``signoff sim``
+runs of the doubler bench on working copies of the cells, the first at tt and ff_cold and the kept
+one at every corner (its cells are those of commit 89370aa). The cell column gives W/L in um of the
+data NMOS and data PMOS, then the widths of the enable NMOS and PMOS (L = 0.13 um). The residual is
+at tt, ss_hot, ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -328,13 +330,14 @@ and PMOS (L = 0.13 um). The residual is at tt, ss_hot, ss_cold and ff_cold.
      - 7.2, 8.5, 7.9, 4.2
      - 8.48
 
-Longer data devices alone made tau 30 % longer but cut the energy per ns by only 11 %, because
-their gates load the nodes more. Scaling every width by three quarters as well keeps the ratio of
-enable to data device, and with it the balance of rise and fall. On 30 samples the kept cell's gain
-sigma over mean is 0.360 % at ss_cold and 0.339 % at ss_hot, against 0.295 % and 0.246 % before. The
-worst stop of the channel bench at tt went from 25.5 to 19.5 pJ without the logic (``signoff sim``
-of the channel at tt on commit 89370aa). The price is at the crossed corners, where the residual
-reads 17.3 ps at sf, 1.08 V, 105 C and 21.3 ps at fs, 1.08 V, -40 C, against 15.4 and 15.1 ps before.
+Longer data devices alone made tau 30 % longer but cut the energy per ns by only 11 %, because their
+gates load the nodes more. Scaling every width by three quarters as well keeps the ratio of enable
+to data device, and with it the balance of rise and fall. On 30 samples of doubler_mc in the CI run
+of commit 13bd003 the kept cell's gain sigma over mean is 0.360 % at ss_cold and 0.339 % at ss_hot,
+against 0.295 % and 0.246 % before. The worst stop of the channel bench at tt went from 25.5 to 19.5
+pJ without the logic (``signoff sim`` of the channel at tt on commit 89370aa). The price is at the
+crossed corners, where the residual reads 17.3 ps at sf, 1.08 V, 105 C and 21.3 ps at fs, 1.08 V,
+-40 C, against 15.4 and 15.1 ps before.
 
 Clocked energy in precharged nodes and keepers
 ----------------------------------------------
