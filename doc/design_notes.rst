@@ -627,3 +627,14 @@ In the CI run of commit 13bd003 the kept logic reads 18.7 pJ over stop 1 of the 
 conversion of 34.3 periods. It still misses its 10 pJ budget. The Y sampler, the convert gate and
 its three flip-flops, the shut event gate and the CKG buffer take about 0.21 pJ a period, and each Y
 edge still costs about 1.2 pJ, most of it in the fifteen flip-flops that every edge must load.
+
+Logic energy cut off at the channel's DONE
+------------------------------------------
+
+The logic's share of a conversion was integrated from the stop to the channel's DONE. That DONE
+comes from the logic in d_cosim, one bridge delay after the CKG edge, while the synthesized logic
+raises its own DONE about 0.58 ns later, behind the input buffer, two clock gates and a flip-flop.
+The load that raises DONE was therefore cut off. Reading the supply current of the CI run of commit
+13bd003 period by period showed it: each stop's logic drew 0.6 to 0.7 pJ between the two DONE edges
+(stop 1 read 18.69 pJ to the channel's DONE and 19.31 pJ to its own). The logic's window now ends at
+its own DONE, which the logic run's check already finds.

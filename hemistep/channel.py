@@ -179,12 +179,17 @@ def judge(table, run, vdd):
 
 
 def add_logic(result, logic, vdd):
-    """Add the synthesized logic's energies, over the same windows of the same run, to a run's result."""
+    """Add the synthesized logic's energies to a run's result.
+
+    The conversion runs from the stop to the logic's own DONE, which comes some 0.6 ns after the
+    channel's because the cells and their clock gates are slower than d_cosim, so the load that
+    raises DONE is counted. The armed window is the channel's.
+    """
     if result["done"] is None:
         raise ValueError("the run has no conversion of its stop to add the logic's energy to")
-    logic_power.check(logic, result["done"], result["code"], vdd)
+    done = logic_power.check(logic, result["done"], result["code"], vdd)
     times = logic["time"]
-    result["energy_logic_pj"] = logic_power.energy(times, logic["i(vddl)"], result["stop"], result["done"], vdd)
+    result["energy_logic_pj"] = logic_power.energy(times, logic["i(vddl)"], result["stop"], done, vdd)
     result["armed_logic_pj"] = (logic_power.energy(times, logic["i(vddl)"], *result["armed"], vdd)
                                 / logic_power.ARMED_PERIODS)
     return result

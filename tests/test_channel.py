@@ -161,10 +161,11 @@ def test_armed_window_needs_sen_and_enough_periods():
         judge(short, run, VDD)
 
 
-def test_logic_energy_added_over_the_same_windows():
+def test_logic_energy_runs_to_the_logics_own_done():
     run, table, done, code = converted()
-    result = add_logic(judge(table, run, VDD), logic_table(table, done, code), VDD)
-    assert result["energy_logic_pj"] == pytest.approx(0.6e-3 * (done - result["stop"]) * 1e12, rel=0.01)
+    result = add_logic(judge(table, run, VDD), logic_table(table, done, code, delay=0.6e-9), VDD)
+    # 0.5 mA at 1.2 V from the stop to the logic's DONE, 0.6 ns after the channel's (0.36 pJ more)
+    assert result["energy_logic_pj"] == pytest.approx(0.6e-3 * (done + 0.6e-9 - result["stop"]) * 1e12, abs=0.05)
     assert result["armed_logic_pj"] == pytest.approx(3.0, rel=0.01)
 
 
