@@ -518,8 +518,8 @@ were recorded, each from a channel run at tt with trapezoidal integration at rel
      - 46.2
    * - 4. slower cell on 48 cells, state and code gates under the event gate
      - 19.5
-     - 18.7
-     - 38.2
+     - 19.3
+     - 38.8
 
 The logic of attempt 1 is from a replay of stop1 of the first channel run with CKG through a
 ``buf_4``, and the channel of attempt 2 had the first cut's clocked blocks and the doubler driver
@@ -527,11 +527,12 @@ that shared charge at both edges.
 The whole channel of attempt 3 is from the CI run of commit 9f10e22. After it, a replay with each
 logic cell on its own supply put 9.3 pJ of 21.3 pJ in the flip-flops, 6.2 pJ in the other cells,
 3.7 pJ in the three clock gates and their nets and about 2.2 pJ in the input buffers, with about
-2 pJ at each of the nine Y edges. Attempt 4 took both routes that were left. The slower cell is
-described under Line slowed for energy, and the logic's gates under Logic energy spent at the Y
-edges. Its figures are from ``signoff sim`` of the channel at tt on commit 6816268, and the row is
-met with 1.8 pJ to spare. The 36.5 pJ that the design aims at is still missed, because the logic
-takes 18.7 pJ against its 10 pJ share, and ``signoff/pending`` lists that aim.
+2 pJ at each of the nine Y edges. Attempt 4 took both routes that were left. The slower cell is described under Line slowed for
+energy, and the logic's gates under Logic energy spent at the Y edges. Its figures are from the CI
+run of commit 465272b, with the logic's window ending at its own DONE (see Logic energy cut off at
+the channel's DONE), and the row is met with 1.2 pJ to spare. The 36.5 pJ that the design aims at is
+still missed, because the logic takes 19.3 pJ against its 10 pJ share, and ``signoff/pending`` lists
+that aim.
 
 Idle bench over its time limit in CI
 ------------------------------------
@@ -623,10 +624,11 @@ latch straight into the setup and hold window of the rising-edge registers, whic
 the falling-edge flip-flop was placed to avoid. The binary counter was not kept either, because the
 Gray count lets RAW_VALID be decoded without a glitch and the difference is inside the noise.
 
-In the CI run of commit 13bd003 the kept logic reads 18.7 pJ over stop 1 of the 48-cell line, a
-conversion of 34.3 periods. It still misses its 10 pJ budget. The Y sampler, the convert gate and
-its three flip-flops, the shut event gate and the CKG buffer take about 0.21 pJ a period, and each Y
-edge still costs about 1.2 pJ, most of it in the fifteen flip-flops that every edge must load.
+In the CI run of commit 465272b the kept logic reads 19.3 pJ over stop 1 of the 48-cell line, a
+conversion of 34.3 periods, to its own DONE. It still misses its 10 pJ budget. The Y sampler, the
+convert gate and its three flip-flops, the shut event gate and the CKG buffer take about 0.21 pJ a
+period, and each Y edge still costs about 1.2 pJ, most of it in the fifteen flip-flops that every
+edge must load.
 
 Logic energy cut off at the channel's DONE
 ------------------------------------------

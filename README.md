@@ -20,7 +20,7 @@ of two pulse-width doublers, carried from 0.35 um CMOS at 3.3 V and 100 MHz to `
 ## Results
 
 Every figure below is from the schematic, because no block is drawn yet. All come from the CI run of
-`.ci/run` on 2026-12-20 on a clean clone of commit 13bd003, with trapezoidal integration at
+`.ci/run` on 2026-12-20 on a clean clone of commit 465272b, with trapezoidal integration at
 reltol = 1e-3. The channel's energy and the disabled current include the logic synthesized onto the
 kit's cells and run on transistors, from the synthesized netlist without wiring.
 
@@ -33,7 +33,7 @@ kit's cells and run on transistors, from the synthesized netlist without wiring.
 | Fine-code error, four stops | at most 6 LSB | 0.56 | 0.74 | 0.63 | 0.59 |
 | Fine-code error of the first stop after enable | at most 6 LSB | 0.75 | 0.30 | 0.03 | 0.67 |
 | Good conversions of four stops, none extra | exactly 4 | 4 | 4 | 4 | 4 |
-| Energy per conversion, worst of four stops | at most 40 pJ | 38.2 (19.5 channel and 18.7 logic) | | | |
+| Energy per conversion, worst of four stops | at most 40 pJ | 38.8 (19.5 channel and 19.3 logic) | | | |
 | Disabled supply current at 1.32 V, 105 C | at most 5 uA | | | | 3.23 (1.82 logic) |
 | Logic bench, failed checks | 0 | 0 | | | |
 | Synchronizer first stage settled after the falling edge | at most 2300 ps | 472 | 773 | 852 | 271 |
@@ -55,8 +55,8 @@ doubler bench's fit of each pulse's energy against its width.
 | Channel, from the channel bench's supply | 19.5 pJ |
 | of which the clocked analog parts, from the clocked_energy bench | about 3.6 pJ |
 | of which the doublings and the rest, by difference | about 15.9 pJ |
-| Logic synthesized onto kit cells, on transistors, without wiring | 18.7 pJ |
-| Whole channel | 38.2 pJ |
+| Logic synthesized onto kit cells, on transistors, without wiring, to its own DONE | 19.3 pJ |
+| Whole channel | 38.8 pJ |
 | A period while armed and waiting for a stop, channel and logic | 0.147 pJ (0.057 and 0.090) |
 
 The design aims at 36.5 pJ, with 10 pJ for the logic, and that aim is still missed. Rows and aims
@@ -121,16 +121,16 @@ doublers are idle. A stop 3 periods after EN rises is converted.
 ## CPU time
 
 One thread per ngspice run on this machine (8 cores). The figures from the CI run named under
-Results read high, because other runs shared the machine. The sync, clock_gate and clocked_energy
+Results read high, because the runs of that CI shared the machine. The sync, clock_gate and clocked_energy
 figures are from `signoff sim` runs earlier on 2026-12-20, on the same clocked blocks.
 
 | Bench | What one run simulates | CPU time of one run | Run |
 |---|---|---|---|
 | doubler | 24 widths and the 12 ns span pulse, 344 ns | about 150 s of wall time | CI run |
 | doubler_mc | one mismatch sample, 50 ns (30 samples at each corner) | 14 to 47 s, 22 s on average | CI run |
-| channel | four stops, one ngspice process each, 250 to 290 ns each | 428 to 643 s a stop | CI run, every corner |
-| channel, logic at tt | the synthesized logic over each stop's run | 625 to 760 s a stop | CI run, tt |
-| idle | 60 ns disabled, logic in reset, 20 ps steps | 712 s | CI run, ff_cold at 105 C |
+| channel | four stops, one ngspice process each, 250 to 290 ns each | 414 to 655 s a stop | CI run, every corner |
+| channel, logic at tt | the synthesized logic over each stop's run | 604 to 786 s a stop | CI run, tt |
+| idle | 60 ns disabled, logic in reset, 20 ps steps | 670 s | CI run, ff_cold at 105 C |
 | sync | 12 bisection runs and 61 steps of 1 ps, 7 ns each | about 78 s | `signoff sim`, four corners |
 | clock_gate | 16 enable phases, 501 ns | about 47 s | `signoff sim`, four corners |
 | clocked_energy | a 31.7-period conversion, armed and disabled windows | about 108 s | `signoff sim` at tt and ss_hot |
@@ -138,8 +138,8 @@ figures are from `signoff sim` runs earlier on 2026-12-20, on the same clocked b
 
 At tt the channel bench runs its four logic runs after the channel runs, so one conversion with its
 logic costs about 23 CPU minutes there. The whole CI run, from a clean clone with the package
-installs, took 46 minutes of wall time on 8 cores on 2026-12-20, while the last two mismatch samples
-used four of the cores for its first 20 minutes.
+installs, took 48 minutes of wall time on 8 cores on 2026-12-20, with one other ngspice run on the
+machine for its first 15 minutes.
 
 ## Building and testing
 
