@@ -17,32 +17,34 @@ help:
 	@echo "make crossed    each block's shortest bench at the crossed corners (not in CI)"
 	@echo "make logic      the logic's d_cosim library"
 	@echo "make netlist    the logic synthesized onto the kit's cells, as SPICE"
+	@echo "make layout     the delay line drawn in Magic, as GDS"
 	@echo "make clean      remove build/"
 
 include mk/logic.mk
 include mk/netlist.mk
+include mk/layout.mk
 
 all: channel
 
-channel: logic netlist
+channel: logic netlist layout
 	$(SIGNOFF) sim signoff/hemistep.toml channel --corner tt
 
-sim: logic netlist
+sim: logic netlist layout
 	$(SIGNOFF) sim signoff/hemistep.toml $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)-$(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic netlist
+signoff: logic netlist layout
 	@for config in $(SETUPS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff
 
 # Runs outside CI, recorded in doc/runs.rst
-mismatch: logic netlist
+mismatch: logic netlist layout
 	$(SIGNOFF) sim sweeps/mismatch.toml channel --corner tt --samples 8 --out $(BUILD)/mismatch
 
-crossed: logic netlist
+crossed: logic netlist layout
 	$(SIGNOFF) sim sweeps/crossed.toml doubler sync clock_gate idle channel --out $(BUILD)/crossed
 
 clean:

@@ -23,9 +23,4 @@ XPR1 A B pr VDD sg13_lv_pmos w=0.75u l=0.24u ng=1 ad=0.255p as=0.255p pd=2.18u p
 XNR1 A B nr VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNR2 nr DIRB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 
-* wire, estimate
-CB B VSS 0.5f
-CDIR DIR VSS 0.5f
-CDIRB DIRB VSS 0.5f
-
 .ends hs_delay_cell

@@ -1,8 +1,14 @@
-* hs_delay_line: 48 hs_delay_cell stages with a terminated far end
+* hs_delay_line: 36 hs_delay_cell stages with a terminated far end and a dummy at each end
 
 .include hs_delay_cell.spice
 
 .subckt hs_delay_line START FAR DIR DIRB VDD VSS
+
+* The dummies hold A and DIR at VDD, and B and DIRB at VSS. The forward inverter drives B
+* to its own tie and the reverse one is off, and they load neither the line nor DIR and DIRB.
+
+* dummy
+XD0 VDD VSS VDD VSS VDD VSS hs_delay_cell
 
 * line, one instance per cell so that every cell gets its own mismatch draw
 X1 START n1 DIR DIRB VDD VSS hs_delay_cell
@@ -40,23 +46,14 @@ X32 n31 n32 DIR DIRB VDD VSS hs_delay_cell
 X33 n32 n33 DIR DIRB VDD VSS hs_delay_cell
 X34 n33 n34 DIR DIRB VDD VSS hs_delay_cell
 X35 n34 n35 DIR DIRB VDD VSS hs_delay_cell
-X36 n35 n36 DIR DIRB VDD VSS hs_delay_cell
-X37 n36 n37 DIR DIRB VDD VSS hs_delay_cell
-X38 n37 n38 DIR DIRB VDD VSS hs_delay_cell
-X39 n38 n39 DIR DIRB VDD VSS hs_delay_cell
-X40 n39 n40 DIR DIRB VDD VSS hs_delay_cell
-X41 n40 n41 DIR DIRB VDD VSS hs_delay_cell
-X42 n41 n42 DIR DIRB VDD VSS hs_delay_cell
-X43 n42 n43 DIR DIRB VDD VSS hs_delay_cell
-X44 n43 n44 DIR DIRB VDD VSS hs_delay_cell
-X45 n44 n45 DIR DIRB VDD VSS hs_delay_cell
-X46 n45 n46 DIR DIRB VDD VSS hs_delay_cell
-X47 n46 n47 DIR DIRB VDD VSS hs_delay_cell
-X48 n47 FAR DIR DIRB VDD VSS hs_delay_cell
+X36 n35 FAR DIR DIRB VDD VSS hs_delay_cell
 
 * far end
-* The end cell drives FAR back to its rest level (low, node 48 is even) while DIR is low,
+* The end cell drives FAR back to its rest level (low, node 36 is even) while DIR is low,
 * so the returning front starts from rest even after a front has reached FAR.
-X49 FAR VDD DIR DIRB VDD VSS hs_delay_cell
+X37 FAR VDD DIR DIRB VDD VSS hs_delay_cell
+
+* dummy
+XD38 VDD VSS VDD VSS VDD VSS hs_delay_cell
 
 .ends hs_delay_line
