@@ -22,7 +22,8 @@ of two pulse-width doublers, carried from 0.35 um CMOS at 3.3 V and 100 MHz to `
 Every figure below is from the schematic, because no block is drawn yet. All come from the CI run of
 `.ci/run` on 2026-12-20 on a clean clone of commit 465272b, with trapezoidal integration at
 reltol = 1e-3. The channel's energy and the disabled current include the logic synthesized onto the
-kit's cells and run on transistors, from the synthesized netlist without wiring.
+kit's cells and run on transistors, from the synthesized netlist without wiring. The reset row alone is
+from `signoff sim signoff/hemistep.toml reset` on 2026-12-20.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -36,14 +37,15 @@ kit's cells and run on transistors, from the synthesized netlist without wiring.
 | Energy per conversion, worst of four stops | at most 40 pJ | 38.8 (19.5 channel and 19.3 logic) | | | |
 | Disabled supply current at 1.32 V, 105 C | at most 5 uA | | | | 3.23 (1.82 logic) |
 | Logic bench, failed checks | 0 | 0 | | | |
+| Outputs unknown after reset in Icarus | 0 | 0 | | | |
 | Synchronizer first stage settled after the falling edge | at most 2300 ps | 472 | 773 | 852 | 271 |
 | Narrowest CKG pulse over 16 EN phases | at least 2 ns | 2.477 | 2.465 | 2.462 | 2.487 |
 
-The first ten rows are locked. The last two are the project's own rows for the synchronizer and
+The first eleven rows are locked. The last two are the project's own rows for the synchronizer and
 the clock gate. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold
 (1.08 V, -40 C) and ff_cold (1.32 V, -40 C, and 105 C for the disabled current), with worst-case
 passives at ss and best-case at ff. Both planted faults were caught in that run. The model's rows,
-the logic's reset test and flow, and the 32-stop sweep are not built yet.
+the logic's flow, and the 32-stop sweep are not built yet.
 
 The energy of the worst stop (stop 1) splits as below at tt. The clocked analog part is from the
 clocked_energy bench (3.56 pJ over a 31.7-period conversion, on the same clocked blocks) and the
@@ -135,6 +137,7 @@ figures are from `signoff sim` runs earlier on 2026-12-20, on the same clocked b
 | clock_gate | 16 enable phases, 501 ns | about 47 s | `signoff sim`, four corners |
 | clocked_energy | a 31.7-period conversion, armed and disabled windows | about 108 s | `signoff sim` at tt and ss_hot |
 | logic | Verilator build and 522 cases | about 19 s, mostly the build | `signoff sim` |
+| reset | Icarus compile and 34 periods from power-up through a reset | about 0.3 s | `signoff sim` |
 
 At tt the channel bench runs its four logic runs after the channel runs, so one conversion with its
 logic costs about 23 CPU minutes there. The whole CI run, from a clean clone with the package
@@ -150,6 +153,7 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off. Only SIGNOFF PASS, its last line, is signed off |
 | ngspice 45 with XSPICE and its `vlnggen` script | every bench, and the logic through d_cosim |
 | Verilator 5 and g++ | the logic's d_cosim library and its self-checking bench, built from source |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the logic's reset test |
 | Yosys with `read_slang` | the logic synthesized onto the kit's cells for the power benches |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models and standard cells |
 | Python 3.11 with numpy and pytest (`requirements.txt`) | measurement scripts and their tests |
