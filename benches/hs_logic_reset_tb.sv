@@ -1,26 +1,13 @@
 `default_nettype none
 
-// Reset test of hs_logic in Icarus Verilog. Times are in ps, and the build gives 1ps/1ps.
-//
-// Every register starts unknown, with CKG running and RSTB, Y and BUSY unknown. RSTB then falls
-// and is held low for RESET_PERIODS periods, is released 120 ps after a rising CKG edge as the
-// clock receiver does, and IDLE_PERIODS periods of clock follow with Y at 0. BUSY falls during
-// them, so the channel arms and then waits.
-//
-// Y and BUSY are unknown for the first half of the reset and toggle, some changes right on a
-// CKG edge, in the second half, because the logic holds both samplers in reset. Both are defined
-// half a period before RSTB rises: the synchronizer's clear is RSTB, so the real Y is 0 there,
-// and the doublers give BUSY. The logic first samples them after the release.
-//
-// The outputs are sampled a quarter period after each CKG edge, from SETTLE after RSTB falls
-// until the end. The figure is the number of the 15 output bits that $isunknown finds at one or
-// more of these samples.
-//
-// Output, one line each: "reset T" when RSTB falls, "release T" when it rises, "sample T BITS"
-// for each checked sample with out[14:0] as 0, 1, x or z, and last "end T SAMPLES UNKNOWN_BITS".
+// Reset test of hs_logic. Every register starts unknown, and so do RSTB, Y and BUSY while CKG
+// runs. RSTB is then held low for eight periods and released just after a rising edge, as the
+// clock receiver does. The clock runs on while the channel arms and waits, and we count the
+// output bits that are unknown a quarter period after any CKG edge from shortly after RSTB falls.
 
 module hs_logic_reset_tb;
 
+  // Times in ps
   localparam int PERIOD        = 5000;
   localparam int HALF          = PERIOD / 2;
   localparam int QUARTER       = PERIOD / 4;
@@ -38,7 +25,7 @@ module hs_logic_reset_tb;
   logic        y;
   logic        busy;
   logic [14:0] out;
-  logic [14:0] ever;
+  logic [14:0] unknown_seen;
   longint      fall_time;
   int          samples;
   int          unknown_bits;
@@ -48,7 +35,7 @@ module hs_logic_reset_tb;
       .out(out)
   );
 
-  // Clock: rising edges on whole periods, from the first period on
+  // CKG, rising on whole periods
   task automatic clock();
     ckg = 1'b0;
     #HALF;
@@ -58,7 +45,7 @@ module hs_logic_reset_tb;
     end
   endtask
 
-  // RSTB, Y and BUSY
+  // Reset and channel inputs
   task automatic inputs();
     rstb = 1'bx;
     y    = 1'bx;
@@ -68,7 +55,8 @@ module hs_logic_reset_tb;
     fall_time = $time;
     $display("reset %0d", $time);
 
-    // Unknown for the first half of the reset, then toggling
+    // Y and BUSY stay unknown for half the reset and then toggle, some of them right on a CKG
+    // edge. The logic holds both of its samplers in reset, and none of this may reach an output.
     #((RESET_PERIODS / 2) * PERIOD - FALL_DELAY);
     repeat (RESET_PERIODS / 2 - 1) begin
       y = 1'b1;
@@ -77,24 +65,27 @@ module hs_logic_reset_tb;
       #(HALF - 300) busy = 1'b1;
       #300 y = 1'b1;
     end
+
+    // Y and BUSY are defined half a period before the release. RSTB clears the synchronizer, so
+    // the real Y is already 0, and BUSY comes from the doublers.
     y    = 1'b0;
     busy = 1'b1;
     #(HALF + RELEASE_DELAY);
     rstb = 1'b1;
     $display("release %0d", $time);
 
-    // The doublers settle and BUSY falls, then the channel idles
+    // Doublers settle, channel arms
     #(BUSY_PERIODS * PERIOD + 300) busy = 1'b0;
   endtask
 
-  // A sample a quarter period after each CKG edge
+  // Sample after each CKG edge
   task automatic sampler();
     #QUARTER;
     repeat (2 * PERIODS) begin
       if ($time >= fall_time + SETTLE) begin
         for (int bit_index = 0; bit_index < 15; bit_index++)
           if ($isunknown(out[bit_index]))
-            ever[bit_index] = 1'b1;
+            unknown_seen[bit_index] = 1'b1;
         samples += 1;
         $display("sample %0d %b", $time, out);
       end
@@ -103,17 +94,18 @@ module hs_logic_reset_tb;
   endtask
 
   initial begin
-    ever      = '0;
-    samples   = 0;
-    fall_time = longint'(PERIODS) * PERIOD;
+    unknown_seen = '0;
+    samples      = 0;
+    fall_time    = longint'(PERIODS) * PERIOD;  // no samples until RSTB falls
     fork
       clock();
       inputs();
       sampler();
     join
+
     unknown_bits = 0;
     for (int bit_index = 0; bit_index < 15; bit_index++)
-      unknown_bits += ever[bit_index];
+      unknown_bits += unknown_seen[bit_index];
     $display("end %0d %0d %0d", $time, samples, unknown_bits);
     $finish(0);
   end

@@ -1,8 +1,4 @@
-"""Reset bench: hs_logic from power-up through a reset in Icarus Verilog, counting unknown outputs.
-
-The figure unknown_outputs is the number of the 15 output bits of hs_logic that are unknown (x or z)
-at one or more of the testbench's samples, from its settle time after RSTB falls to its end.
-"""
+"""Reset bench: hs_logic from power-up through a reset in Icarus, and its unknown outputs."""
 
 import os
 import resource
@@ -19,15 +15,15 @@ RTL = ROOT / "rtl"
 SOURCES = ("hs_clock_gate.sv", "hs_counter.sv", "hs_sequencer.sv", "hs_logic.sv")
 WIDTH = 15
 
-# Names of out[14:0], from bit 0 up
+# out[14:0] from bit 0 up
 NAMES = ("SEN", "LAST", "DONE", "RAW_VALID", *(f"RAW[{index}]" for index in range(3)),
          *(f"CODE[{index}]" for index in range(8)))
 
 
 @dataclass
 class Transcript:
-    """What the testbench printed: RSTB's fall and rise, the samples (time, bits from bit 14 down),
-    and its end line (time, samples, unknown bits)."""
+    """The testbench's output. samples holds (time, bits) with bit 14 first, and end holds
+    (time, samples, unknown bits)."""
     reset: int
     release: int
     samples: list
@@ -35,8 +31,8 @@ class Transcript:
 
 
 def read_transcript(text, source="transcript"):
-    """Parses the testbench's output. A line that does not parse, times that go back, a missing
-    reset, release or end line, or an end line that disagrees with the samples fail."""
+    """Reads the testbench's output. A line that cannot be read raises ValueError, as do times
+    that go back, a missing reset, release or end line, and an end line with the wrong sample count."""
     reset = release = end = None
     samples = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -77,32 +73,36 @@ def read_transcript(text, source="transcript"):
 
 
 def unknown_outputs(transcript):
-    """The output bits unknown at any sample, each with the time of its first unknown sample.
+    """Output bits that are x or z at one or more samples, by name, with the time each was first seen.
 
-    The testbench counts them too, and a count that disagrees fails."""
+    The testbench keeps its own count, and the two must agree."""
     first = {}
     for moment, bits in transcript.samples:
         for index in range(WIDTH):
             if bits[WIDTH - 1 - index] in "xz":
                 first.setdefault(NAMES[index], moment)
     if transcript.end[2] != len(first):
-        raise ValueError(f"the testbench counts {transcript.end[2]} unknown output bits, its samples {len(first)}")
+        raise ValueError(f"the testbench counts {transcript.end[2]} unknown output bits "
+                         f"but its samples show {len(first)}")
     return first
 
 
 def compile_bench(folder, rtl=RTL):
-    """The testbench and the RTL compiled by Icarus into folder. A failed compile raises."""
+    """Compiles the testbench and the RTL with Icarus into folder and returns the image."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RuntimeError(f"{tool} is not on PATH")
+
     sources = [Path(rtl) / name for name in SOURCES]
     for path in [*sources, BENCH]:
         if not path.is_file():
             raise RuntimeError(f"{path} is missing")
-    # The RTL gives no time unit, so the command file gives every module 1ps/1ps.
+
+    # Give every module 1ps/1ps through the command file, because the RTL sets no time unit.
     (folder / "sources.f").write_text("+timescale+1ps/1ps\n")
+
     image = folder / f"{TOP}.vvp"
     image.unlink(missing_ok=True)
     command = ["iverilog", "-g2012", "-Wall", "-c", str(folder / "sources.f"), "-s", TOP, "-o", str(image),
@@ -115,7 +115,7 @@ def compile_bench(folder, rtl=RTL):
 
 
 def simulate(image, folder):
-    """Runs the compiled bench and returns its output, which is also kept in folder/transcript.txt."""
+    """Runs the image and returns its output, which is also kept in folder/transcript.txt."""
     folder = Path(folder)
     with open(folder / "transcript.txt", "w") as transcript, open(folder / "simulation.log", "w") as log:
         status = subprocess.run(["vvp", "-N", str(image)], stdout=transcript, stderr=log,
@@ -128,7 +128,7 @@ def simulate(image, folder):
 
 
 def run(folder, rtl=RTL):
-    """Compiles, simulates and reads the bench: the transcript and the unknown output bits."""
+    """Compiles and runs the bench, and returns the transcript and the unknown output bits."""
     folder = Path(folder)
     text = simulate(compile_bench(folder, rtl), folder)
     transcript = read_transcript(text, str(folder / "transcript.txt"))

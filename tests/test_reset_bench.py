@@ -9,7 +9,7 @@ CLEAN = "0" * 15
 
 
 def transcript(samples, unknown_bits=None, end=True):
-    """Testbench output with the given sample bits, a quarter period apart from 1.25 ns."""
+    """Testbench output with one sample each half period from 1.25 ns and the release halfway."""
     lines = ["reset 1000"]
     for index, bits in enumerate(samples):
         if index == len(samples) // 2:
@@ -31,7 +31,7 @@ def test_clean_transcript_gives_zero():
 
 
 def test_two_unknown_bits_give_two():
-    # DONE unknown at two samples and CODE[7] high impedance at one: two bits, three samples
+    # DONE x twice, CODE[7] z once
     samples = [CLEAN, "000000000000x00", "000000000000x00", "z00000000000000", CLEAN, CLEAN]
     unknown = unknown_outputs(read_transcript(transcript(samples)))
     assert unknown == {"DONE": 3750, "CODE[7]": 8750}
@@ -84,7 +84,7 @@ def test_rtl_has_no_unknown_output_after_reset(tmp_path):
 
 
 def test_register_without_reset_is_seen(tmp_path):
-    # DONE loses its reset, so it stays unknown while the channel waits for a stop
+    # Without its reset DONE stays unknown while the channel waits for a stop
     rtl = tmp_path / "rtl"
     shutil.copytree(bench.RTL, rtl)
     path = rtl / "hs_sequencer.sv"

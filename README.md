@@ -22,8 +22,8 @@ of two pulse-width doublers, carried from 0.35 um CMOS at 3.3 V and 100 MHz to `
 Every figure below is from the schematic, because no block is drawn yet. All come from the CI run of
 `.ci/run` on 2026-12-20 on a clean clone of commit 465272b, with trapezoidal integration at
 reltol = 1e-3. The channel's energy and the disabled current include the logic synthesized onto the
-kit's cells and run on transistors, from the synthesized netlist without wiring. The reset row alone is
-from `signoff sim signoff/hemistep.toml reset` on 2026-12-20.
+kit's cells and run on transistors, from the synthesized netlist without wiring. The reset row comes
+from a separate `signoff sim` run of the reset bench on 2026-12-20.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The first eleven rows are locked. The last two are the project's own rows for th
 the clock gate. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold
 (1.08 V, -40 C) and ff_cold (1.32 V, -40 C, and 105 C for the disabled current), with worst-case
 passives at ss and best-case at ff. Both planted faults were caught in that run. The model's rows,
-the logic's flow, and the 32-stop sweep are not built yet.
+the logic's flow and the 32-stop sweep are not built yet.
 
 The energy of the worst stop (stop 1) splits as below at tt. The clocked analog part is from the
 clocked_energy bench (3.56 pJ over a 31.7-period conversion, on the same clocked blocks) and the
