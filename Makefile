@@ -7,13 +7,14 @@ SETUPS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: help all channel sim test pytest signoff mismatch crossed clean
+.PHONY: help all channel sim test pytest signoff mismatch sweep crossed clean
 
 help:
 	@echo "make all        build the logic and convert the four stops at tt"
 	@echo "make sim        one bench at one corner: make sim BENCH=doubler CORNER=ss_cold"
 	@echo "make test       pytest, then signoff run on each configuration in signoff/"
 	@echo "make mismatch   the channel at tt on eight fixed-seed mismatch samples (not in CI)"
+	@echo "make sweep      the channel at tt over 32 stop times, one offset over all (not in CI)"
 	@echo "make crossed    each block's shortest bench at the crossed corners (not in CI)"
 	@echo "make logic      the logic's d_cosim library"
 	@echo "make netlist    the logic synthesized onto the kit's cells, as SPICE"
@@ -41,6 +42,12 @@ test: pytest signoff
 # Runs outside CI, recorded in doc/runs.rst
 mismatch: logic netlist
 	$(SIGNOFF) sim sweeps/mismatch.toml channel --corner tt --samples 8 --out $(BUILD)/mismatch
+
+# Two stop groups at a time keep one ngspice run a core. The groups are collected even
+# when signoff sim fails, so that the collection names the groups that failed.
+sweep: logic
+	$(SIGNOFF) sim sweeps/sweep.toml sweep --corner tt -j 2 --out $(BUILD)/sweep; \
+	status=$$?; $(PYTHON) -m hemistep.sweep --collect $(BUILD)/sweep && exit $$status
 
 crossed: logic netlist
 	$(SIGNOFF) sim sweeps/crossed.toml doubler sync clock_gate idle channel --out $(BUILD)/crossed

@@ -68,6 +68,42 @@ Every sample converted its four stops, with no stray conversion. The worst fine-
 samples of an earlier run read at most 0.894 LSB, so the smaller devices of the slower cell show
 here as they do in the gain sigma.
 
+Stop-time sweep
+---------------
+
+``make sweep`` (``sweeps/sweep.toml``) converts 32 stops at tt, in stop groups 1 to 8 of four stops
+each. The stops step through the period by the golden ratio as in the channel bench, whose own four
+stops are group 0. ``signoff sim`` runs the sweep bench once for each group, two groups at a time,
+and each group's four stops are four ngspice runs side by side. The logic runs in d_cosim only,
+because the energy is not judged here. The fine-code error that a group prints, and that the row
+``fine_code_sweep`` judges at each group, has that group's own offset removed.
+
+A group's own offset would hide a shift of the whole group, so the sweep's figure is taken after
+all groups have run. ``python3 -m hemistep.sweep --collect build/sweep`` reads each stop's code and
+measured phase from the groups' logs, unwraps the codes against the ideal code of each phase, and
+removes one common offset, the mean deviation over all 32 stops. It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``fine_code_error_lsb``
+     - largest error of the 32 stops after the common offset, in LSB
+   * - ``worst_group``, ``worst_stop``
+     - the stop group and the stop within it that carry that error
+   * - ``good_conversions``
+     - conversions whose code agrees with their raw counts, of 32
+
+A group whose run failed, or a stop with no code or phase in its group's log, makes the collection
+name the failed groups and exit non-zero, and no figure is printed then. ``make sweep`` fails in that
+case too.
+
+The sweep's result on the extracted line is not recorded yet. So far only group 1 has been run, on
+the schematic of commit f194ba2, to check the bench and the collection. Its four stops took 511 to
+623 s of CPU time each and 632 s of wall time side by side, so the eight groups, two at a time, take
+about 45 minutes on 8 cores.
+
 Crossed corners
 ---------------
 

@@ -154,10 +154,11 @@ The project needs these tools on the machine:
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models and standard cells |
 | Python 3.11 with numpy and pytest (`requirements.txt`) | measurement scripts and their tests |
 
-Two commands do the work on a fresh machine:
+Two commands do the work on a fresh machine, and a third runs the 32-stop sweep outside CI:
 
     make all    # builds the logic, converts the four stops at tt and prints the codes and their errors
     make test   # runs pytest, then signoff run on each configuration in signoff/
+    make sweep  # converts 32 stops at tt in eight groups and gives their error with one common offset
 
 `.ci/run` installs what CI needs and calls `make test`. `make` alone lists the targets. One bench at
 one corner, while designing:
