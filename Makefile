@@ -19,6 +19,7 @@ help:
 	@echo "make logic      the logic's d_cosim library"
 	@echo "make netlist    the logic synthesized onto the kit's cells, as SPICE"
 	@echo "make layout     the delay line drawn in Magic, as GDS"
+	@echo "make picture    doc/hs_delay_line.png, the left end of the drawn line"
 	@echo "make clean      remove build/"
 
 include mk/logic.mk

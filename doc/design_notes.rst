@@ -640,3 +640,58 @@ The load that raises DONE was therefore cut off. Reading the supply current of t
 13bd003 period by period showed it: each stop's logic drew 0.6 to 0.7 pJ between the two DONE edges
 (stop 1 read 18.69 pJ to the channel's DONE and 19.31 pJ to its own). The logic's window now ends at
 its own DONE, which the logic run's check already finds.
+
+Transistors too close to the taps
+---------------------------------
+
+The first cell placed its tap strips 0.27 um from the NMOS and PMOS channels, and Magic's rules
+flagged pSD.i and pSD.j, which ask 0.3 um and 0.33 um next to the implant edge. The NMOS row moved up
+and the VDD rail up by 0.08 um each, which leaves 0.35 um on both sides.
+
+Metal notches at the cell boundary
+----------------------------------
+
+The Metal1 jumper that joins B of one cell to A of the next sat 0.035 um above the via pad on the B
+strap, and KLayout read the gap as an M1.b notch on the same net, 48 times. The jumper now spans
+both via pads exactly, from the B track's pad to the A track's. The first dummy tie was one Metal2
+plate over both enable tracks, 0.67 um tall, which the wide-metal rule M2.e then held 0.24 um from
+the A track. It became two narrow tracks and a narrow riser.
+
+Via pads on the wrong axis
+--------------------------
+
+Via2 drawn with its Metal2 pad long along y reached within 0.17 um of the next track, against the
+0.21 um of M2.b. Every Metal2 and Metal3 pad is now long along x, the way its track runs, and only
+the Metal1 pad under via1 is long along y, along its stub. Lone via pads on Metal2 and Metal3 were
+under the 0.144 um2 minimum area, so the dummies' stacks each get a short piece of track.
+
+DIR and DIRB coupled on Metal2
+------------------------------
+
+The first drawn line ran DIR and DIRB as Metal2 tracks 0.21 um apart over the whole 238 um row.
+The extraction gave 66.9 fF between them, and they swing in opposite directions at every reversal.
+Both now run on Metal3 over the top and bottom enable tracks, 1.28 um apart, and each enable gate
+reaches its strap through one stacked via, with the PMOS DIRB stub bent away from the NMOS DIR stub.
+The coupling fell to 18 fF, and each strap carried 66 fF (DIR) and 77 fF (DIRB) in all, against the
+24.5 fF that the schematic's 0.5 fF a cell had assumed. On the 36-cell line below they carry 50 and
+58 fF, 14 fF of it between them.
+
+Line shortened to 36 cells after extraction
+-------------------------------------------
+
+On the extracted 48-cell line the doubler bench read a fixed energy of 0.545 pJ a doubling at tt
+against 0.442 pJ on the schematic, which would have taken the channel past the 40 pJ row, and a span
+of 11.52 ns at ff_cold against 8.48 ns. Each line node carries about 5.5 fF of wiring, 3.2 fF of it to
+the two nodes beside it, which switch the other way, so the extracted stage is about 36 % slower.
+The energy per ns of residue did not move (0.0785 against 0.079 pJ), because a slower stage also
+switches fewer nodes a ns. The line now has 36 cells, which holds 8.72 ns at ff_cold and takes
+0.440 pJ fixed and 0.0783 pJ per ns at tt (``signoff sim`` of the doubler on the extracted line,
+one run a corner). The residual after gain removal rose with the slower stage, to 11.7 ps at
+ss_hot and 12.1 ps at ss_cold, against 8.5 and 7.9 ps on the 48-cell schematic.
+
+Magic read a stale cell
+-----------------------
+
+A second run of the layout script in the same folder loaded the ``hs_delay_cell.mag`` that the first
+run had saved, and every device placement then failed on a copy of itself. ``make layout`` now
+empties ``build/layout`` and runs Magic there.

@@ -1,8 +1,9 @@
 # hs_delay_line: 36 delay cells, the far-end cell and a dummy at each end, in one row
 
-# Run in Magic's batch mode from layout/ with the kit's magicrc (make layout). Lengths in um.
-# The cell is mirror-symmetric about its centre, so that the forward and reverse inverters and
-# their internal nodes see the same wiring, and every cell is placed in the same orientation.
+# make layout runs this in Magic's batch mode with the kit's magicrc, and the last argument names
+# the GDS to write. Lengths are in um. The cell is mirror-symmetric about its center, so that the
+# forward and reverse inverters and their inner nodes see the same wiring, and every cell is
+# placed in the same orientation.
 
 set out [lindex $argv end]
 set cells 36
@@ -43,7 +44,7 @@ proc place {cell name x y {flip ""}} {
 # Devices from the kit's generators
 
 # Gate contacts face the space between the rows, and the generators draw no vias. An NMOS
-# channel centre sits 0.095 um below its cell's origin, a PMOS one 0.095 um above.
+# channel center sits 0.095 um below its cell's origin, a PMOS one 0.095 um above.
 load hs_delay_devices -silent
 set devices {
     data_n   sg13_lv_nmos 0.3  0.5  1 0
@@ -65,10 +66,12 @@ foreach {kind type w l top bottom} $devices {
 set width 4.66
 set vss_y 0.0
 set n_bottom 0.5
-set track_dirb 1.38
-set track_b 1.82
-set track_a 2.24
-set track_dir 2.66
+set track_b 1.4
+set track_dirb 1.82
+set track_dir 2.24
+set track_a 2.66
+set dirb_strap 0.72
+set dir_strap 3.68
 set p_bottom 3.3
 set vdd_y 4.55
 
@@ -115,21 +118,21 @@ set n_pad [expr {$n_bottom + 0.44}]
 set p_pad [expr {$p_bottom - 0.14}]
 rect m1 0.14 $n_contact 0.3 $p_contact
 rect m1 [expr {$width - 0.3}] $n_contact [expr {$width - 0.14}] $p_contact
-rect m1 0.58 $n_pad 0.74 $p_pad
-rect m1 [expr {$width - 0.74}] $n_pad [expr {$width - 0.58}] $p_pad
+rect m1 0.675 $n_pad 0.885 $p_pad
+rect m1 [expr {$width - 0.885}] $n_pad [expr {$width - 0.675}] $p_pad
 
-# A crosses to the forward gates on one track and B to the reverse gates on the next
+# A crosses to the forward gates on the top track and B to the reverse gates on the bottom one,
+# with DIR and DIRB between them. Side by side, A and B of one cell coupled 1.6 fF of opposite
+# swing into every line node.
 via 0.22 $track_a
-via 4.0 $track_a
-rect m2 0.075 [expr {$track_a - 0.105}] 4.145 [expr {$track_a + 0.105}]
-via 0.66 $track_b
+via 3.88 $track_a
+rect m2 0.075 [expr {$track_a - 0.105}] 4.025 [expr {$track_a + 0.105}]
+via 0.78 $track_b
 via 4.44 $track_b
-rect m2 0.515 [expr {$track_b - 0.105}] 4.585 [expr {$track_b + 0.105}]
+rect m2 0.635 [expr {$track_b - 0.105}] 4.585 [expr {$track_b + 0.105}]
 
-# enable gates to DIR on the top track and DIRB on the bottom one
-# The DIR and DIRB straps, which the line draws, run on Metal3 over these tracks. On Metal2
-# side by side they coupled 67 fF of opposite swing. DIRB leaves its PMOS gate sideways,
-# away from DIR.
+# enable gates to DIR and DIRB
+# DIRB leaves its PMOS gate sideways, away from DIR.
 set n_enable_pad [expr {$n_bottom + 0.59}]
 set p_enable_pad [expr {$p_bottom - 0.3}]
 rect m1 1.605 $track_dir 1.765 $p_pad
@@ -138,11 +141,17 @@ rect m1 1.995 $n_enable_pad 2.155 $track_dirb
 rect m1 2.895 $p_enable_pad 3.43 $p_pad
 rect m1 3.27 $track_dirb 3.43 $p_pad
 foreach {x y} [list 1.685 $track_dir 2.585 $track_dir 2.075 $track_dirb 3.35 $track_dirb] {
-    via $x $y 2
-    via $x $y 3
+    via $x $y
 }
 rect m2 1.54 [expr {$track_dir - 0.105}] 2.73 [expr {$track_dir + 0.105}]
 rect m2 1.93 [expr {$track_dirb - 0.105}] 3.495 [expr {$track_dirb + 0.105}]
+
+# The DIR and DIRB straps, which the line draws, run on Metal3 over the PMOS and NMOS rows.
+# On Metal2 side by side they coupled 67 fF of opposite swing.
+via 2.135 $track_dir 3
+rect m3 2.03 $track_dir 2.24 [expr {$dir_strap + 0.105}]
+via 3.0 $track_dirb 3
+rect m3 2.895 [expr {$dirb_strap - 0.105}] 3.105 $track_dirb
 
 save hs_delay_cell
 
@@ -164,8 +173,8 @@ for {set index 1} {$index <= $cells} {incr index} {
 # DIR and DIRB straps over the line and its far-end cell
 set left $width
 set right [expr {($cells + 2) * $width}]
-rect m3 $left [expr {$track_dir - 0.105}] $right [expr {$track_dir + 0.105}]
-rect m3 $left [expr {$track_dirb - 0.105}] $right [expr {$track_dirb + 0.105}]
+rect m3 $left [expr {$dir_strap - 0.105}] $right [expr {$dir_strap + 0.105}]
+rect m3 $left [expr {$dirb_strap - 0.105}] $right [expr {$dirb_strap + 0.105}]
 
 # far end: B of the far-end cell to VDD
 set x [expr {$right - 0.3}]
@@ -177,12 +186,13 @@ foreach index [list 0 $last] {
     set x [expr {$index * $width}]
     rect m1 [expr {$x + 0.14}] $p_contact [expr {$x + 0.3}] $vdd_y
     rect m1 [expr {$x + $width - 0.3}] $vss_y [expr {$x + $width - 0.14}] $n_contact
-    rect m2 [expr {$x + 2.03}] $track_dir [expr {$x + 2.24}] $vdd_y
-    via [expr {$x + 2.135}] $vdd_y
-    rect m2 [expr {$x + 2.43}] $vss_y [expr {$x + 2.64}] $track_dirb
-    via [expr {$x + 2.535}] $vss_y
-    rect m3 [expr {$x + 1.54}] [expr {$track_dir - 0.105}] [expr {$x + 2.73}] [expr {$track_dir + 0.105}]
-    rect m3 [expr {$x + 1.93}] [expr {$track_dirb - 0.105}] [expr {$x + 3.495}] [expr {$track_dirb + 0.105}]
+    rect m3 [expr {$x + 2.03}] $dir_strap [expr {$x + 2.24}] $vdd_y
+    rect m3 [expr {$x + 2.895}] $vss_y [expr {$x + 3.105}] $dirb_strap
+    foreach {tie y} [list 2.135 $vdd_y 3.0 $vss_y] {
+        rect m2 [expr {$x + $tie - 0.35}] [expr {$y - 0.105}] [expr {$x + $tie + 0.35}] [expr {$y + 0.105}]
+        via [expr {$x + $tie}] $y 3
+        via [expr {$x + $tie}] $y
+    }
 }
 
 # ports, on metal in the top cell
@@ -195,8 +205,8 @@ proc pin {name layer x y index} {
 set end [expr {($cells + 3) * $width}]
 pin START m1 [expr {$width + 0.22}] 2.2 1
 pin FAR m1 [expr {($cells + 1) * $width}] 2.2 2
-pin DIR m3 [expr {$width + 0.3}] $track_dir 3
-pin DIRB m3 [expr {$width + 0.3}] $track_dirb 4
+pin DIR m3 [expr {$width + 0.3}] $dir_strap 3
+pin DIRB m3 [expr {$width + 0.3}] $dirb_strap 4
 pin VDD m1 [expr {$end / 2}] $vdd_y 5
 pin VSS m1 [expr {$end / 2}] $vss_y 6
 

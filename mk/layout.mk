@@ -22,3 +22,14 @@ $(LAYOUT_GDS): $(LAYOUT_SCRIPT) mk/layout.mk
 	@grep -q "^magic drc errors: " $(LAYOUT_DIR)/magic.log && test -f $@ \
 	  || { tail -20 $(LAYOUT_DIR)/magic.log >&2; rm -f $@; echo "layout: magic wrote no GDS" >&2; exit 1; }
 	@grep "^magic drc errors: " $(LAYOUT_DIR)/magic.log
+
+# Picture of the line's left end for the README, from KLayout's Python module
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+LAYOUT_PICTURE := doc/hs_delay_line.png
+
+.PHONY: picture
+
+picture: $(LAYOUT_GDS) layout/picture.py
+	@test -n "$(LAYOUT_PYTHON)" || { echo "picture: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/picture.py $(LAYOUT_GDS) $(LAYOUT_LAYERS) $(LAYOUT_PICTURE)
