@@ -1,4 +1,4 @@
-* hs_delay_line: 36 hs_delay_cell stages with a terminated far end and a dummy at each end
+* hs_delay_line: 50 hs_delay_cell stages with a terminated far end and a dummy at each end
 
 .include hs_delay_cell.spice
 
@@ -46,14 +46,28 @@ X32 n31 n32 DIR DIRB VDD VSS hs_delay_cell
 X33 n32 n33 DIR DIRB VDD VSS hs_delay_cell
 X34 n33 n34 DIR DIRB VDD VSS hs_delay_cell
 X35 n34 n35 DIR DIRB VDD VSS hs_delay_cell
-X36 n35 FAR DIR DIRB VDD VSS hs_delay_cell
+X36 n35 n36 DIR DIRB VDD VSS hs_delay_cell
+X37 n36 n37 DIR DIRB VDD VSS hs_delay_cell
+X38 n37 n38 DIR DIRB VDD VSS hs_delay_cell
+X39 n38 n39 DIR DIRB VDD VSS hs_delay_cell
+X40 n39 n40 DIR DIRB VDD VSS hs_delay_cell
+X41 n40 n41 DIR DIRB VDD VSS hs_delay_cell
+X42 n41 n42 DIR DIRB VDD VSS hs_delay_cell
+X43 n42 n43 DIR DIRB VDD VSS hs_delay_cell
+X44 n43 n44 DIR DIRB VDD VSS hs_delay_cell
+X45 n44 n45 DIR DIRB VDD VSS hs_delay_cell
+X46 n45 n46 DIR DIRB VDD VSS hs_delay_cell
+X47 n46 n47 DIR DIRB VDD VSS hs_delay_cell
+X48 n47 n48 DIR DIRB VDD VSS hs_delay_cell
+X49 n48 n49 DIR DIRB VDD VSS hs_delay_cell
+X50 n49 FAR DIR DIRB VDD VSS hs_delay_cell
 
 * far end
-* The end cell drives FAR back to its rest level (low, node 36 is even) while DIR is low,
+* The end cell drives FAR back to its rest level (low, node 50 is even) while DIR is low,
 * so the returning front starts from rest even after a front has reached FAR.
-X37 FAR VDD DIR DIRB VDD VSS hs_delay_cell
+X51 FAR VDD DIR DIRB VDD VSS hs_delay_cell
 
 * dummy
-XD38 VDD VSS VDD VSS VDD VSS hs_delay_cell
+XD52 VDD VSS VDD VSS VDD VSS hs_delay_cell
 
 .ends hs_delay_line
