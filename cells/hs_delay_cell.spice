@@ -8,8 +8,8 @@
 
 * Every width is three quarters of the first cell's and the data devices are longer, which
 * makes tau about 30 % longer and a doubling about 30 % cheaper. The enables keep their ratio to
-* the data devices, so rise and fall stay balanced. The wiring of the drawn cell slows it by
-* another third, so the line holds its span with 36 cells.
+* the data devices, so rise and fall stay balanced. The drawn cell adds about 2 fF of wiring to
+* each line node, and the line holds its span with 50 cells.
 
 * forward, A to B while DIR is high
 XPF2 pf DIRB VDD VDD sg13_lv_pmos w=0.68u l=0.13u ng=1 ad=0.2312p as=0.2312p pd=2.04u ps=2.04u $ enable, wide so that the data device sets tau

@@ -743,3 +743,111 @@ Magic read a stale cell
 A second run of the layout script in the same folder loaded the ``hs_delay_cell.mag`` that the first
 run had saved, and every device placement then failed on a copy of itself. ``make layout`` now
 empties ``build/layout`` and runs Magic there.
+
+Line nodes without crossing tracks
+----------------------------------
+
+The cell that stood its devices along the row kept the data devices beside the drain straps, so
+every line node crossed the cell twice on Metal2 to reach its own data gates. That gave each node
+about 4.1 fF of wiring, 0.67 fF of it to each neighbouring node, and the gain sigma missed its row
+at the slow corners (see Gain sigma over the row on the extracted line).
+
+In the cell drawn now every device lies across the row, with its channel width along x, and the
+four stacks stand in one column, 1.96 um wide and 10.96 um tall. The forward inverter fills the
+lower half, the well tap and VDD the middle, and the reverse inverter the upper half, which is the
+lower half turned by 180 degrees. Each data gate is contacted at the edge of its own node and each
+data drain row runs across to the other edge, so A and B never cross. A line node is one Metal1
+strap at the left edge of a cell with the four B stubs of the cell before it jumpered on. DIR and
+DIRB each run on two Metal2 tracks along the row, one per row of their enable gates, joined by a
+single Metal3 riser near the start of the line. The steps below were each extracted on the 36-cell
+line with ``signoff run --only drc,lvs,pex``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Node wiring (fF)
+     - To each neighbour (fF)
+     - DIR, DIRB (fF)
+     - DIR to DIRB (fF)
+   * - devices along the row
+     - 4.10
+     - 0.67
+     - 56.5, 67.3
+     - 17.4
+   * - devices across the row, a strap at each edge, DIR and DIRB risers in every cell
+     - 2.75
+     - 0.33
+     - 40.1, 40.0
+     - 8.6
+   * - one strap per node, B in stubs
+     - 2.43
+     - 0.33
+     - 37.9, 39.7
+     - 8.6
+   * - data devices 0.2 um clear of the strap
+     - 2.22
+     - 0.23
+     - 37.5, 39.3
+     - 8.6
+   * - two tracks per signal and one riser per line
+     - 2.13
+     - 0.21
+     - 31.4, 33.1
+     - 1.7
+   * - XPR2 0.2 um further from the A strap (kept)
+     - 2.04
+     - 0.21
+     - 31.3, 32.8
+     - 1.9
+
+Of the kept node's 2.04 fF, 1.00 fF goes to VDD and VSS, most of it from the strap over the well
+and the substrate, 0.42 fF to the two neighbours, 0.28 fF to DIR and DIRB, and the rest to the
+inner nodes of the stacks beside it. Two rules were met on the way. The enable gate contacts with
+their via pads were under the Metal1 minimum area of 0.09 um2 (M1.d), so each has a longer pad. The
+first well tap ended inside the span of the PMOS diffusions above and below it, and the pSD grown
+around them left slivers 0.02 um wide at the ends of the tap (pSD.a, 156 times). The tap's nSD now
+reaches past both diffusions.
+
+The lighter node makes a faster stage, so the line needs more cells for its span. With the cell
+before the kept one, the doubler bench read a span of 7.79 ns at ff_cold on 44 cells and 8.81 ns on
+50 cells, and the line now has 50 cells. The fixed energy of a doubling still fell, because DIR and
+DIRB carry 43 fF and 45 fF of wiring over 50 cells, against 56 fF and 67 fF over 36. The figures
+below are from ``signoff sim`` of the doubler and of doubler_mc (30 samples) on the extracted line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Previous cell, 36 cells
+     - New cell, 50 cells
+   * - gain sigma over mean at ss_cold
+     - 0.537 %
+     - 0.375 %
+   * - gain sigma over mean at ss_hot
+     - 0.565 %
+     - 0.366 %
+   * - gain at tt
+     - 2.0021
+     - 2.0014
+   * - residual at tt
+     - 5.1 ps
+     - 6.2 ps
+   * - fixed energy at tt
+     - 0.469 pJ
+     - 0.433 pJ
+   * - energy per ns at tt
+     - 0.0781 pJ
+     - 0.0786 pJ
+   * - gain at ff_cold
+     - 2.0018
+     - 2.0021
+   * - residual at ff_cold
+     - 3.2 ps
+     - 6.4 ps
+   * - span at ff_cold
+     - 7.64 ns
+     - 8.75 ns
+
+Note that the previous cell already read less than the 8.72 ns given under Line shortened to 36
+cells after extraction, because its second layout had less wiring than the first.

@@ -1,9 +1,9 @@
 # hs_delay_line: 50 delay cells, the far-end cell and a dummy at each end, in one row
 
 # make layout runs this in Magic's batch mode with the kit's magicrc, and the last argument names
-# the GDS to write. Lengths are in um. The cell is mirror-symmetric about its center, so that the
-# forward and reverse inverters and their inner nodes see the same wiring, and every cell is
-# placed in the same orientation.
+# the GDS to write. Lengths are in um. Every cell is placed in the same orientation, and within a
+# cell the reverse inverter is the forward one turned by 180 degrees, so that both inverters and
+# their inner nodes see nearly the same wiring.
 
 set out [lindex $argv end]
 set cells 50
@@ -97,6 +97,7 @@ proc pair {kind lower upper x y} {
 }
 
 # stacks, from the VSS rail up
+# XPR2 sits 0.2 um right of the image of XPF2, which keeps its rows away from the A strap.
 pair enable_n XNF2 XNR2 0.865 0.765
 pair data_n   XNF1 XNR1 0.79 1.97
 pair data_p   XPF1 XPR1 1.015 3.64
@@ -123,10 +124,11 @@ rect m1 0.99 [expr {$vdd_y - 0.15}] 1.25 6.12
 both m1 0.71 0.89 0.87 1.66
 both m1 0.91 3.82 1.12 4.59
 
-# A: a strap at the left edge, the forward data gates and the reverse data drains
-# B: the reverse data gates and the forward data drains, each ending at the right edge
+# A strap, data drain rows and data gate stubs
 # A line node is one A strap with the four B stubs of the cell before it jumpered on, so the
-# node carries a single strap over the cell's height.
+# node carries a single strap over the cell's height. The data devices stand 0.2 um clear of
+# the strap's gate stubs, because B rows ending 0.21 um from the A strap coupled neighbouring
+# nodes by 0.33 fF against 0.23 fF now.
 rect m1 0.14 1.74 0.3 9.22
 both m1 0.71 2.28 [expr {$width - 0.14}] 2.54
 both m1 0.71 3.2 [expr {$width - 0.14}] 3.46
@@ -142,6 +144,8 @@ via 0.42 0.765
 via 1.54 6.245
 via 0.62 4.715
 via 1.54 10.195
+
+# Metal1 for the minimum area at the enable gates
 both m1 0.315 0.545 0.525 0.985
 rect m1 0.515 4.495 0.725 4.935
 rect m1 1.435 6.025 1.645 6.465
@@ -167,8 +171,9 @@ for {set index 1} {$index <= $cells} {incr index} {
 }
 
 # DIR and DIRB tracks over the line and its far-end cell
-# Each signal runs on two Metal2 tracks, one per enable gate row, tied by a single Metal3 riser.
-# A riser in every cell put 8.6 fF between DIR and DIRB over the line, where they cross the middle.
+# Each signal runs on two Metal2 tracks, one per row of its enable gates, joined by one Metal3
+# riser near the start. With a riser in every cell, DIR and DIRB ran side by side across the
+# middle and coupled 8.6 fF over 36 cells.
 set right [expr {($cells + 2) * $width}]
 foreach {x y} $enable_gates {
     rect m2 [expr {$width + $x - 0.35}] [expr {$y - 0.105}] [expr {$right - $width + $x + 0.35}] [expr {$y + 0.105}]

@@ -7,8 +7,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 1200
-CELLS = 4
-PITCH = 4.66
+CELLS = 6
+PITCH = 1.96
 
 
 def main(gds, layers, png):
