@@ -801,9 +801,8 @@ line with ``signoff run --only drc,lvs,pex``:
      - 31.3, 32.8
      - 1.9
 
-Of the kept node's 2.04 fF, 1.00 fF goes to VDD and VSS, most of it from the strap over the well
-and the substrate, 0.42 fF to the two neighbours, 0.28 fF to DIR and DIRB, and the rest to the
-inner nodes of the stacks beside it. Two rules were met on the way. The enable gate contacts with
+Of the kept node's 2.04 fF, 1.00 fF is to VDD and VSS, 0.42 fF to the two neighbours, 0.28 fF to
+DIR and DIRB, and the rest to the inner nodes of the stacks beside it. Two rules were met on the way. The enable gate contacts with
 their via pads were under the Metal1 minimum area of 0.09 um2 (M1.d), so each has a longer pad. The
 first well tap ended inside the span of the PMOS diffusions above and below it, and the pSD grown
 around them left slivers 0.02 um wide at the ends of the tap (pSD.a, 156 times). The tap's nSD now
@@ -848,6 +847,15 @@ below are from ``signoff sim`` of the doubler and of doubler_mc (30 samples) on 
    * - span at ff_cold
      - 7.64 ns
      - 8.75 ns
+   * - residual at ss_cold
+     - 10.6 ps
+     - 9.2 ps
+   * - residual at ss_hot
+     - 13.9 ps
+     - 8.4 ps
 
 Note that the previous cell already read less than the 8.72 ns given under Line shortened to 36
-cells after extraction, because its second layout had less wiring than the first.
+cells after extraction, because its second layout had less wiring than the first. The energy per
+ns of residue rose by 0.6 % at tt, while the fixed energy fell by 0.036 pJ a doubling. The
+doubler_mc bench was run at ss_cold and ss_hot only, and its row at tt and ff_cold was not run on
+the new line.

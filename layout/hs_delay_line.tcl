@@ -105,6 +105,8 @@ device enable_p XPF2 1.18 4.715 270
 device enable_p XPR2 0.98 6.245 90
 
 # rails and taps
+# The well tap's nSD runs past the PMOS diffusions on both sides. Ending inside them, it left
+# slivers of pSD at its ends (pSD.a).
 both m1 0 [expr {$vss_y - 0.2}] $width [expr {$vss_y + 0.2}]
 both psd 0.3 [expr {$vss_y - 0.15}] [expr {$width - 0.3}] [expr {$vss_y + 0.15}]
 both psc 0.4 [expr {$vss_y - 0.08}] [expr {$width - 0.4}] [expr {$vss_y + 0.08}]
