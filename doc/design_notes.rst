@@ -670,10 +670,11 @@ DIR and DIRB coupled on Metal2
 
 The first drawn line ran DIR and DIRB as Metal2 tracks 0.21 um apart over the whole 238 um row.
 The extraction gave 66.9 fF between them, and they swing in opposite directions at every reversal.
-They now run on Metal3 over the PMOS and NMOS rows, about 3 um apart, and reach the enable gates
-through short Metal2 tracks and Metal3 risers, with the PMOS DIRB stub bent away from the NMOS DIR
-stub. On the 36-cell line below each strap carries 56 fF (DIR) and 67 fF (DIRB) in all, 17 fF of it
-between them, against the 18 fF that the schematic's 0.5 fF a cell had assumed.
+They were moved to Metal3 over the PMOS and NMOS rows, about 3 um apart, and reached the enable
+gates through short Metal2 tracks and Metal3 risers. On the 36-cell line below each strap then
+carried 56 fF (DIR) and 67 fF (DIRB) in all, 17 fF of it between them, against the 18 fF that the
+schematic's 0.5 fF a cell had assumed. The cell drawn now runs them on Metal2 tracks far apart
+(see Line nodes without crossing tracks).
 
 Line shortened to 36 cells after extraction
 -------------------------------------------
@@ -683,9 +684,10 @@ against 0.442 pJ on the schematic, which would have taken the channel past the 4
 of 11.52 ns at ff_cold against 8.48 ns. Each line node carried about 5.5 fF of wiring, 3.2 fF of it to
 the two nodes beside it, which switch the other way, so the extracted stage was about 36 % slower.
 The energy per ns of residue did not move (0.0785 against 0.079 pJ), because a slower stage also
-switches fewer nodes a ns. The line now has 36 cells, which held 8.72 ns at ff_cold with that
-wiring. On the kept layout a doubling takes 0.469 pJ fixed and 0.078 pJ per ns at tt, and the
-residual after gain removal is 5.1 ps at tt (``signoff sim`` of the doubler on the extracted line).
+switches fewer nodes a ns. The line then got 36 cells, which held 8.72 ns at ff_cold with that
+wiring. On the second layout of that cell a doubling took 0.469 pJ fixed and 0.078 pJ per ns at
+tt, and the residual after gain removal was 5.1 ps at tt (``signoff sim`` of the doubler on the
+extracted line). The cell drawn now has lighter nodes and the line 50 cells.
 
 Gain sigma over the row on the extracted line
 ---------------------------------------------
@@ -695,7 +697,7 @@ against 0.5 %, where the same 36-cell schematic without wire loads reads 0.415 %
 of a cell ran side by side and coupled 1.6 fF between neighbouring nodes. They now lie on the top
 and bottom tracks with DIR and DIRB between them, and the gate bars moved 0.12 um further from the
 drain straps, which cut that coupling to 0.67 fF and the node's wiring to 4.1 fF. The row still
-misses at the slow corners, so it stays open in ``signoff/pending``. Each figure below is from
+missed at the slow corners. Each figure below is from
 ``signoff sim`` of doubler_mc with 30 samples, or from the same 30 sample decks run again with
 the one change named.
 
@@ -710,32 +712,32 @@ the one change named.
      - 0.630 %
    * - first layout, node-to-node coupling moved to ground
      - 0.516 %
-   * - kept layout
+   * - second layout
      - 0.537 % (0.512 % on a second seed), 0.565 % at ss_hot
-   * - kept layout, node-to-DIR coupling moved to ground
+   * - second layout, node-to-DIR coupling moved to ground
      - 0.529 %
-   * - kept layout, enable NMOS 0.6 um wide
+   * - second layout, enable NMOS 0.6 um wide
      - 0.529 %
-   * - kept layout, DIR and DIRB drivers twice as wide
+   * - second layout, DIR and DIRB drivers twice as wide
      - 0.558 %
-   * - kept layout, data PMOS 1.0 um wide
+   * - second layout, data PMOS 1.0 um wide
      - 0.576 %
-   * - kept layout, data PMOS 0.6 um wide
+   * - second layout, data PMOS 0.6 um wide
      - 0.554 %
-   * - kept layout, data NMOS 0.45/0.75 um
+   * - second layout, data NMOS 0.45/0.75 um
      - 0.511 %
-   * - kept layout, data NMOS 0.4 um wide
+   * - second layout, data NMOS 0.4 um wide
      - 0.482 %
-   * - kept layout, data NMOS 0.5 um wide
+   * - second layout, data NMOS 0.5 um wide
      - 0.457 %
 
-Every fF of wiring on a line node costs about 0.018 points, and coupling to a node that switches
-the other way counts about twice. A wider data NMOS helps, but at 0.4 um it raised the energy per ns
+Every fF of wiring on a line node raised the gain sigma over mean by about 0.018 percentage points,
+and coupling to a node that switches the other way counted about twice. A wider data NMOS helps, but at 0.4 um it raised the energy per ns
 at tt from 0.078 to 0.087 pJ, about 1 pJ a conversion, and the residual at tt from 5.1 to 9.6 ps,
 because the fall then outruns the rise. With the data PMOS at 0.6 um to match, the residual at tt
-reached 16.1 ps. The remaining lever is the node's wiring itself, about 2.5 fF to fixed nets and 1.3
+reached 16.1 ps. The remaining lever was the node's wiring itself, about 2.5 fF to fixed nets and 1.3
 fF to its neighbours. A cell whose data devices lie across the row, with each gate contacted at the
-drain strap of its own node, needs no crossing tracks at all, and that cell is not drawn yet.
+drain strap of its own node, needs no crossing tracks at all, and that is the cell drawn now.
 
 Magic read a stale cell
 -----------------------
@@ -802,8 +804,9 @@ line with ``signoff run --only lvs,pex``:
      - 1.9
 
 Of the kept node's 2.04 fF, 1.00 fF is to VDD and VSS, 0.42 fF to the two neighbours, 0.28 fF to
-DIR and DIRB, and the rest to the inner nodes of the stacks beside it. Two rules were met on the way. The enable gate contacts with
-their via pads were under the Metal1 minimum area of 0.09 um2 (M1.d), so each has a longer pad. The
+DIR and DIRB, and the rest to the inner nodes of the stacks beside it. Two rules were met on the
+way. The enable gate contacts with their via pads were under the Metal1 minimum area of 0.09 um2
+(M1.d), so each has a longer pad. The
 first well tap ended inside the span of the PMOS diffusions above and below it, and the pSD grown
 around them left slivers 0.02 um wide at the ends of the tap (pSD.a, 156 times). The tap's nSD now
 reaches past both diffusions.

@@ -156,8 +156,10 @@ row says so and ``signoff/pending`` holds it.
      - serious
      - The enables keep their ratio to the data devices. DIR and DIRB share their charge when the
        front turns round, and the cell is slower, with longer data devices and every width at three
-       quarters, so 48 cells hold the span. The doubling's fixed energy fell from 0.744 to 0.442 pJ
-       at tt, and the gain sigma, run at every corner, reads 0.360 % at ss_cold.
+       quarters. The drawn cell stands its devices across the row, so no line node crosses the cell
+       and a node carries about 2 fF of wiring, and 50 cells hold the span. On the extracted line a
+       doubling's fixed energy is 0.433 pJ at tt, against 0.744 pJ on the first cut, and the gain
+       sigma, run at every corner, reads 0.375 % at ss_cold (``signoff sim``).
      - channel bench ``energy_pj`` at tt, ``doubler_mc`` with 30 samples at every corner
    * - R4
      - The logic's 1.5 uA disabled budget had no means, because CKG is already stopped while

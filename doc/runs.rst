@@ -1,9 +1,9 @@
 Runs outside CI
 ===============
 
-These runs are too long for CI or go beyond the locked corners. All are on the schematic, with
-trapezoidal integration at reltol = 1e-3, made with ``signoff sim`` on 2026-12-20 by the make target
-named, on the commit named.
+These runs are too long for CI or go beyond the locked corners. They use trapezoidal integration
+at reltol = 1e-3 and were made with ``signoff sim`` by the make target named, on the commit named.
+Each section says whether the delay line was its schematic or its extracted layout.
 
 Channel mismatch samples
 ------------------------
@@ -11,8 +11,9 @@ Channel mismatch samples
 ``make mismatch`` (``sweeps/mismatch.toml``) runs the channel bench at tt on eight fixed-seed
 mismatch samples, four stops each, with one common offset per sample. The logic runs in d_cosim
 only, because the energy row is judged on the nominal circuit. The run below is that command with
-``-j 1``, on commit 54411c8, whose cells are those of the current design (the 48-cell line). The
-logic's gates were reworked after it, with the same behaviour at its pins in the logic bench.
+``-j 1``, on 2026-12-20 on commit 54411c8, with the 48-cell line as a schematic. The logic's gates
+were reworked after it, with the same behaviour at its pins in the logic bench, and the line was
+drawn, and it has not been run again on the extracted 50-cell line.
 
 .. list-table::
    :header-rows: 1
@@ -99,10 +100,62 @@ A group whose run failed, or a stop with no code or phase in its group's log, ma
 name the failed groups and exit non-zero, and no figure is printed then. ``make sweep`` fails in that
 case too.
 
-The sweep's result on the extracted line is not recorded yet. So far only group 1 has been run, on
-the schematic of commit f194ba2, to check the bench and the collection. Its four stops took 511 to
-623 s of CPU time each and 632 s of wall time side by side, so the eight groups, two at a time, take
-about 45 minutes on 8 cores.
+``make sweep`` ran on 2026-12-21 on the extracted 50-cell line of commit 2e1851b, two groups at a
+time on 8 cores, in 41 minutes of wall time. All 32 stops converted, with codes that agree with
+their raw counts, and the largest error after one common offset is 1.643 LSB (group 1, stop 3),
+against the 3 LSB of the stretch row ``fine_code_sweep``. The errors of the 32 stops, in LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Stop 0
+     - Stop 1
+     - Stop 2
+     - Stop 3
+   * - 1
+     - -0.060
+     - -0.001
+     - -0.575
+     - +1.643
+   * - 2
+     - -0.233
+     - -0.174
+     - -0.707
+     - +0.511
+   * - 3
+     - +0.657
+     - -0.291
+     - -0.840
+     - -0.626
+   * - 4
+     - -0.408
+     - +0.531
+     - +0.028
+     - +0.241
+   * - 5
+     - -0.540
+     - -0.629
+     - -0.109
+     - -0.891
+   * - 6
+     - +1.327
+     - +0.203
+     - -0.241
+     - -0.023
+   * - 7
+     - +0.195
+     - +0.247
+     - +0.627
+     - -1.155
+   * - 8
+     - +0.058
+     - +1.033
+     - -0.505
+     - +0.708
+
+Each group's own offset gives 0.433 to 1.391 LSB, which is what ``signoff sim`` prints for the row
+at each group. A stop took 450 to 646 s of CPU time with two groups sharing the machine.
 
 Crossed corners
 ---------------
@@ -123,59 +176,59 @@ ss_cold, and ff with wcs the same as ff_cold, to the last digit.
      - Narrowest CKG pulse (ns)
    * - ss_cold_high
      - ss, 1.32 V, -40 C, wcs
-     - 1.9997
-     - 8.4
+     - 2.0021
+     - 7.6
      - 414
      - 2.475
    * - ss_bcs
      - ss, 1.08 V, -40 C, bcs
-     - 2.0014
-     - 7.9
+     - 2.0030
+     - 9.3
      - 852
      - 2.462
    * - ff_hot_low
      - ff, 1.08 V, 105 C, bcs
-     - 2.0020
-     - 5.4
+     - 2.0036
+     - 5.5
      - 453
      - 2.481
    * - ff_wcs
      - ff, 1.32 V, -40 C, wcs
-     - 2.0006
-     - 4.2
+     - 2.0022
+     - 5.1
      - 271
      - 2.487
    * - sf_hot
      - sf, 1.08 V, 105 C
-     - 1.9996
-     - 17.3
+     - 2.0017
+     - 17.0
      - 516
      - 2.470
    * - sf_cold
      - sf, 1.08 V, -40 C
-     - 2.0007
-     - 11.7
+     - 2.0022
+     - 11.1
      - 676
      - 2.470
    * - fs_hot
      - fs, 1.08 V, 105 C
-     - 2.0015
-     - 17.8
+     - 2.0020
+     - 18.9
      - 593
      - 2.476
    * - fs_cold
      - fs, 1.08 V, -40 C
-     - 2.0032
-     - 21.3
+     - 2.0051
+     - 23.5
      - 852
      - 2.473
 
-The doubler's residual misses the 15 ps of its row at sf, 1.08 V, 105 C, at fs, 1.08 V, 105 C and at
-fs, 1.08 V, -40 C, where the rise and fall delays of a stage differ most. The doubler figures are
-from one ``signoff sim sweeps/crossed.toml doubler`` run at all eight corners on the 48-cell line of
-commit 89370aa (the slower cell described in the design notes under Line slowed for energy). On the
-64-cell line before it the residual was 15.4, 13.9 and 15.1 ps at those corners and 12.0 ps at sf,
-1.08 V, -40 C, so the slower cell, kept for the energy row, made the skewed corners worse.
+The doubler's residual misses the 15 ps of its row at sf, 1.08 V, 105 C, at fs, 1.08 V, 105 C and
+at fs, 1.08 V, -40 C, where the rise and fall delays of a stage differ most. The doubler figures are
+from one ``signoff sim sweeps/crossed.toml doubler`` run at all eight corners on 2026-12-21 on the
+extracted 50-cell line of commit 2e1851b. The extracted 36-cell line of the previous cell read 27.9,
+10.9 and 16.6 ps at those corners and 16.8 ps at sf, 1.08 V, -40 C, and the 48-cell schematic 17.3,
+17.8 and 21.3 ps.
 ``signoff/pending`` lists that miss. The gain, the synchronizer and the clock gate hold at every
 crossed corner. The synchronizer and clock gate columns are from the earlier ``make crossed`` run,
 on clocked blocks that have not changed since. The idle bench was started at the crossed corners and

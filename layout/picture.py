@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 1200
+WIDTH = 800
 CELLS = 6
 PITCH = 1.96
 

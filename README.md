@@ -65,6 +65,32 @@ The design aims at 36.5 pJ, with 10 pJ for the logic, and that aim is still miss
 still open, with their figures and reasons, are listed in `signoff/pending`, which CI prints. The
 runs outside CI (`make mismatch`, `make crossed`) are recorded in `doc/runs.rst`.
 
+## Delay line layout
+
+![Left end of the drawn delay line: the dummy and the first five cells](doc/hs_delay_line.png)
+
+`hs_delay_line` is drawn by `layout/hs_delay_line.tcl`, which `make layout` runs in Magic. It
+draws each of the eight devices once from the kit's generators, places them into `hs_delay_cell`,
+and then sets 50 cells, the far-end cell and a dummy at each end in one row, every cell in the same
+orientation. The devices lie across the row and the four stacks stand in one column, with the
+forward inverter below the VDD rail and the reverse inverter above it, turned by 180 degrees. Each
+data gate is contacted at the edge of its own node, so a line node is a single Metal1 strap at a
+cell boundary and never crosses a cell. DIR and DIRB run along the row on Metal2, far apart. The
+dummies hold A and DIR at VDD and B and DIRB at VSS, and load neither the line nor DIR and DIRB.
+The picture above shows the left end of the row (`make picture`, from the GDS of `make layout`).
+
+| Figure | Value |
+|---|---|
+| One cell | 1.96 x 10.96 um, 21.5 um2 |
+| Whole line, 53 cells | 1189 um2 |
+| Wiring of one line node, extracted | 2.04 fF, 0.21 fF of it to each neighbouring node |
+| Wiring of DIR and DIRB, extracted | 43 fF and 45 fF, 2.5 fF between them |
+| DRC, KLayout deck of the kit | no violation |
+| LVS, Magic and netgen | 424 devices and 6 ports match |
+
+Magic extracts capacitance only, so the wires carry no resistance in any bench. The schematic of
+the line carries no wire loads, and every bench of the channel simulates the extracted line.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -108,8 +134,9 @@ doublers are idle. A stop 3 periods after EN rises is converted.
 |---|---|
 | `sg13_lv` devices at 1.2 V in place of 0.35 um CMOS at 3.3 V | the sensor's process |
 | 200 MHz reference, 8 bits of 5 ns | a 19.5 ps LSB, close to the original 20 ps |
-| 48 bidirectional stages of two tristate inverters, enables at the rails | the line holds 8.48 ns at ff_cold, and rail-side enables cut the error of period 2 tau from 22 to 4.6 ps rms at ss_hot |
+| 50 bidirectional stages of two tristate inverters, enables at the rails | the drawn line holds {SPAN} ns at ff_cold, and rail-side enables cut the error of period 2 tau from 22 to 4.6 ps rms at ss_hot |
 | slow stages, with long data devices and every width three quarters of the first cell's | a doubling takes about 30 % less energy, because fewer cells load DIR and each carries less current |
+| devices laid across the row, each data gate contacted at the edge of its own node | a line node carries 2 fF of wiring and never crosses a cell, which keeps the gain sigma under its row on the extracted line |
 | DIR and DIRB shorted together when the front turns round, before their drivers take over | the reversal's nets cross mid-rail together, which cut the gain sigma at ss_hot from 0.51 % to 0.25 % and the doubling's fixed energy by a sixth |
 | eight doubling cycles, the ninth residue never doubled | a ninth doubling would toggle X a tenth time and start a conversion with no stop |
 | STOP taken by an accept flip-flop clocked by STOP | a second avalanche or a STOP already high at arming can't disturb a conversion |
@@ -154,8 +181,10 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE and its `vlnggen` script | every bench, and the logic through d_cosim |
 | Verilator 5 and g++ | the logic's d_cosim library and its self-checking bench, built from source |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic's reset test |
+| Magic 8.3 | the delay line's layout script, and the extraction inside `signoff` |
 | Yosys with `read_slang` | the logic synthesized onto the kit's cells for the power benches |
-| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models and standard cells |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models, standard cells, Magic's device generators and the KLayout rule deck |
+| KLayout's Python module in `$PYTHON_EXE` | the layout picture (`make picture`), not needed by CI |
 | Python 3.11 with numpy and pytest (`requirements.txt`) | measurement scripts and their tests |
 
 Two commands do the work on a fresh machine, and a third runs the 32-stop sweep outside CI:
@@ -175,26 +204,28 @@ one corner, while designing:
 |---|---|
 | `cells/` | one block a file, hand-written SPICE |
 | `rtl/` | sequencer, code register, clock gate and the d_cosim wrapper |
+| `layout/` | the delay line's Magic script and the script that draws its picture |
 | `benches/` | ngspice decks, the logic's Verilator bench and the SPAD front-end bench model |
 | `hemistep/` | measurement scripts: doubler fit, fine-code figures, channel runs, clock-gate pulses, the logic bench, the netlist converter and the logic's energy |
 | `tests/` | pytest tests of the measurement scripts, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | configurations of the runs outside CI (`make mismatch`, `make crossed`) |
+| `sweeps/` | configurations of the runs outside CI (`make mismatch`, `make crossed`, `make sweep`) |
 | `doc/` | design review table, design notes and the runs outside CI |
-| `mk/` | make fragments that build the logic library and the synthesized netlist |
+| `mk/` | make fragments that build the logic library, the synthesized netlist and the layout |
 
 ## Known limitations
 
-- After power-up each delay line settles through fronts that can take two passes of the line, about
-  41 ns at ss_hot, and BUSY keeps SEN low until they have died out. EN must come after that for the
+- After power-up each delay line settles through fronts that can take two passes of the line, and
+  BUSY keeps SEN low until they have died out. EN must come after that for the
   first stop to be converted 3 periods later.
 - The clock receiver's EN flip-flop has no reset. Until the first falling CLK edge after power-up it
   can come up enabled and pass one CKG pulse.
-- The energy row is missed with the logic on the kit's transistors (see Results), and the logic
-  costs about twice its 10 pJ budget.
-- At the crossed corners sf, 1.08 V, 105 C and fs, 1.08 V, -40 C the doubler's residual is 15.4 and
-  15.1 ps, over the 15 ps of the row (`doc/runs.rst`).
-- The fall-edge sigma(tau)/tau of a delay stage is 2.3 % at ss_cold, over the 2 % budget, and a line
-  node carries 12.4 fF in mid-transition against a 12 fF budget.
+- The logic costs about twice its 10 pJ budget, so the design's aim of 36.5 pJ a conversion is
+  missed, although the 40 pJ row is met (see Results).
+- At the crossed corners sf, 1.08 V, 105 C, fs, 1.08 V, 105 C and fs, 1.08 V, -40 C the doubler's
+  residual is 17.0, 18.9 and 23.5 ps on the extracted line, over the 15 ps of the project's own row
+  (`doc/runs.rst`).
+- The stage budgets of 2 % fall-edge sigma(tau)/tau at ss_cold and 12 fF on a line node were last
+  measured on the first cut (2.3 % and 12.4 fF), not on the drawn cell.
 - The four stop phases of a run read a 3 % high loop gain as only 1.6 LSB, so that case is a listed
   miss of the tests.
