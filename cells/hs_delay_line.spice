@@ -1,8 +1,14 @@
-* hs_delay_line: 48 hs_delay_cell stages with a terminated far end
+* hs_delay_line: 50 hs_delay_cell stages with a terminated far end and a dummy at each end
 
 .include hs_delay_cell.spice
 
 .subckt hs_delay_line START FAR DIR DIRB VDD VSS
+
+* The dummies hold A and DIR at VDD, and B and DIRB at VSS. The forward inverter drives B
+* to its own tie and the reverse one is off, and they load neither the line nor DIR and DIRB.
+
+* dummy
+XD0 VDD VSS VDD VSS VDD VSS hs_delay_cell
 
 * line, one instance per cell so that every cell gets its own mismatch draw
 X1 START n1 DIR DIRB VDD VSS hs_delay_cell
@@ -52,11 +58,16 @@ X44 n43 n44 DIR DIRB VDD VSS hs_delay_cell
 X45 n44 n45 DIR DIRB VDD VSS hs_delay_cell
 X46 n45 n46 DIR DIRB VDD VSS hs_delay_cell
 X47 n46 n47 DIR DIRB VDD VSS hs_delay_cell
-X48 n47 FAR DIR DIRB VDD VSS hs_delay_cell
+X48 n47 n48 DIR DIRB VDD VSS hs_delay_cell
+X49 n48 n49 DIR DIRB VDD VSS hs_delay_cell
+X50 n49 FAR DIR DIRB VDD VSS hs_delay_cell
 
 * far end
-* The end cell drives FAR back to its rest level (low, node 48 is even) while DIR is low,
+* The end cell drives FAR back to its rest level (low, node 50 is even) while DIR is low,
 * so the returning front starts from rest even after a front has reached FAR.
-X49 FAR VDD DIR DIRB VDD VSS hs_delay_cell
+X51 FAR VDD DIR DIRB VDD VSS hs_delay_cell
+
+* dummy
+XD52 VDD VSS VDD VSS VDD VSS hs_delay_cell
 
 .ends hs_delay_line

@@ -640,3 +640,224 @@ The load that raises DONE was therefore cut off. Reading the supply current of t
 13bd003 period by period showed it: each stop's logic drew 0.6 to 0.7 pJ between the two DONE edges
 (stop 1 read 18.69 pJ to the channel's DONE and 19.31 pJ to its own). The logic's window now ends at
 its own DONE, which the logic run's check already finds.
+
+Transistors too close to the taps
+---------------------------------
+
+The first cell placed its tap strips 0.27 um from the NMOS and PMOS channels, and Magic's rules
+flagged pSD.i and pSD.j, which ask 0.3 um and 0.33 um next to the implant edge. The NMOS row moved up
+and the VDD rail up by 0.08 um each, which leaves 0.35 um on both sides.
+
+Metal notches at the cell boundary
+----------------------------------
+
+The Metal1 jumper that joins B of one cell to A of the next sat 0.035 um above the via pad on the B
+strap, and KLayout read the gap as an M1.b notch on the same net, 48 times. The jumper now spans
+both via pads exactly, from the B track's pad to the A track's. The first dummy tie was one Metal2
+plate over both enable tracks, 0.67 um tall, which the wide-metal rule M2.e then held 0.24 um from
+the A track. It became two narrow tracks and a narrow riser.
+
+Via pads on the wrong axis
+--------------------------
+
+Via2 drawn with its Metal2 pad long along y reached within 0.17 um of the next track, against the
+0.21 um of M2.b. Every Metal2 and Metal3 pad is now long along x, the way its track runs, and only
+the Metal1 pad under via1 is long along y, along its stub. Lone via pads on Metal2 and Metal3 were
+under the 0.144 um2 minimum area, so the dummies' stacks each get a short piece of track.
+
+DIR and DIRB coupled on Metal2
+------------------------------
+
+The first drawn line ran DIR and DIRB as Metal2 tracks 0.21 um apart over the whole 238 um row.
+The extraction gave 66.9 fF between them, and they swing in opposite directions at every reversal.
+They were moved to Metal3 over the PMOS and NMOS rows, about 3 um apart, and reached the enable
+gates through short Metal2 tracks and Metal3 risers. On the 36-cell line below each strap then
+carried 56 fF (DIR) and 67 fF (DIRB) in all, 17 fF of it between them, against the 18 fF that the
+schematic's 0.5 fF a cell had assumed. The cell drawn now runs them on Metal2 tracks far apart
+(see Line nodes without crossing tracks).
+
+Line shortened to 36 cells after extraction
+-------------------------------------------
+
+On the extracted 48-cell line the doubler bench read a fixed energy of 0.545 pJ a doubling at tt
+against 0.442 pJ on the schematic, which would have taken the channel past the 40 pJ row, and a span
+of 11.52 ns at ff_cold against 8.48 ns. Each line node carried about 5.5 fF of wiring, 3.2 fF of it to
+the two nodes beside it, which switch the other way, so the extracted stage was about 36 % slower.
+The energy per ns of residue did not move (0.0785 against 0.079 pJ), because a slower stage also
+switches fewer nodes a ns. The line then got 36 cells, which held 8.72 ns at ff_cold with that
+wiring. On the second layout of that cell a doubling took 0.469 pJ fixed and 0.078 pJ per ns at
+tt, and the residual after gain removal was 5.1 ps at tt (``signoff sim`` of the doubler on the
+extracted line). The cell drawn now has lighter nodes and the line 50 cells.
+
+Gain sigma over the row on the extracted line
+---------------------------------------------
+
+On the first drawn line the doubler_mc bench read a gain sigma over mean of 0.630 % at ss_cold
+against 0.5 %, where the same 36-cell schematic without wire loads reads 0.415 %. The A and B tracks
+of a cell ran side by side and coupled 1.6 fF between neighbouring nodes. They now lie on the top
+and bottom tracks with DIR and DIRB between them, and the gate bars moved 0.12 um further from the
+drain straps, which cut that coupling to 0.67 fF and the node's wiring to 4.1 fF. The row still
+missed at the slow corners. Each figure below is from
+``signoff sim`` of doubler_mc with 30 samples, or from the same 30 sample decks run again with
+the one change named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Gain sigma over mean at ss_cold
+   * - 36-cell schematic, no wire loads
+     - 0.415 % (0.418 % on a second seed)
+   * - first layout, A and B tracks side by side
+     - 0.630 %
+   * - first layout, node-to-node coupling moved to ground
+     - 0.516 %
+   * - second layout
+     - 0.537 % (0.512 % on a second seed), 0.565 % at ss_hot
+   * - second layout, node-to-DIR coupling moved to ground
+     - 0.529 %
+   * - second layout, enable NMOS 0.6 um wide
+     - 0.529 %
+   * - second layout, DIR and DIRB drivers twice as wide
+     - 0.558 %
+   * - second layout, data PMOS 1.0 um wide
+     - 0.576 %
+   * - second layout, data PMOS 0.6 um wide
+     - 0.554 %
+   * - second layout, data NMOS 0.45/0.75 um
+     - 0.511 %
+   * - second layout, data NMOS 0.4 um wide
+     - 0.482 %
+   * - second layout, data NMOS 0.5 um wide
+     - 0.457 %
+
+Every fF of wiring on a line node raised the gain sigma over mean by about 0.018 percentage points,
+and coupling to a node that switches the other way counted about twice. A wider data NMOS helps, but at 0.4 um it raised the energy per ns
+at tt from 0.078 to 0.087 pJ, about 1 pJ a conversion, and the residual at tt from 5.1 to 9.6 ps,
+because the fall then outruns the rise. With the data PMOS at 0.6 um to match, the residual at tt
+reached 16.1 ps. The remaining lever was the node's wiring itself, about 2.5 fF to fixed nets and 1.3
+fF to its neighbours. A cell whose data devices lie across the row, with each gate contacted at the
+drain strap of its own node, needs no crossing tracks at all, and that is the cell drawn now.
+
+Magic read a stale cell
+-----------------------
+
+A second run of the layout script in the same folder loaded the ``hs_delay_cell.mag`` that the first
+run had saved, and every device placement then failed on a copy of itself. ``make layout`` now
+empties ``build/layout`` and runs Magic there.
+
+Line nodes without crossing tracks
+----------------------------------
+
+The cell that stood its devices along the row kept the data devices beside the drain straps, so
+every line node crossed the cell twice on Metal2 to reach its own data gates. That gave each node
+about 4.1 fF of wiring, 0.67 fF of it to each neighbouring node, and the gain sigma missed its row
+at the slow corners (see Gain sigma over the row on the extracted line).
+
+In the cell drawn now every device lies across the row, with its channel width along x, and the
+four stacks stand in one column, 1.96 um wide and 10.96 um tall. The forward inverter fills the
+lower half, the well tap and VDD the middle, and the reverse inverter the upper half, which is the
+lower half turned by 180 degrees. Each data gate is contacted at the edge of its own node and each
+data drain row runs across to the other edge, so A and B never cross. A line node is one Metal1
+strap at the left edge of a cell with the four B stubs of the cell before it jumpered on. DIR and
+DIRB each run on two Metal2 tracks along the row, one per row of their enable gates, joined by a
+single Metal3 riser near the start of the line. The steps below were each extracted on the 36-cell
+line with ``signoff run --only lvs,pex``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Node wiring (fF)
+     - To each neighbour (fF)
+     - DIR, DIRB (fF)
+     - DIR to DIRB (fF)
+   * - devices along the row
+     - 4.10
+     - 0.67
+     - 56.5, 67.3
+     - 17.4
+   * - devices across the row, a strap at each edge, DIR and DIRB risers in every cell
+     - 2.75
+     - 0.33
+     - 40.1, 40.0
+     - 8.6
+   * - one strap per node, B in stubs
+     - 2.43
+     - 0.33
+     - 37.9, 39.7
+     - 8.6
+   * - data devices 0.2 um clear of the strap
+     - 2.22
+     - 0.23
+     - 37.5, 39.3
+     - 8.6
+   * - two tracks per signal and one riser per line
+     - 2.13
+     - 0.21
+     - 31.4, 33.1
+     - 1.7
+   * - XPR2 0.2 um further from the A strap (kept)
+     - 2.04
+     - 0.21
+     - 31.3, 32.8
+     - 1.9
+
+Of the kept node's 2.04 fF, 1.00 fF is to VDD and VSS, 0.42 fF to the two neighbours, 0.28 fF to
+DIR and DIRB, and the rest to the inner nodes of the stacks beside it. Two rules were met on the
+way. The enable gate contacts with their via pads were under the Metal1 minimum area of 0.09 um2
+(M1.d), so each has a longer pad. The
+first well tap ended inside the span of the PMOS diffusions above and below it, and the pSD grown
+around them left slivers 0.02 um wide at the ends of the tap (pSD.a, 156 times). The tap's nSD now
+reaches past both diffusions.
+
+The lighter node makes a faster stage, so the line needs more cells for its span. With the cell
+before the kept one, the doubler bench read a span of 7.79 ns at ff_cold on 44 cells and 8.81 ns on
+50 cells, and the line now has 50 cells. The fixed energy of a doubling still fell, because DIR and
+DIRB carry 43 fF and 45 fF of wiring over 50 cells, against 56 fF and 67 fF over 36. The figures
+below are from ``signoff sim`` of the doubler and of doubler_mc (30 samples) on the extracted line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Previous cell, 36 cells
+     - New cell, 50 cells
+   * - gain sigma over mean at ss_cold
+     - 0.537 %
+     - 0.375 %
+   * - gain sigma over mean at ss_hot
+     - 0.565 %
+     - 0.366 %
+   * - gain at tt
+     - 2.0021
+     - 2.0014
+   * - residual at tt
+     - 5.1 ps
+     - 6.2 ps
+   * - fixed energy at tt
+     - 0.469 pJ
+     - 0.433 pJ
+   * - energy per ns at tt
+     - 0.0781 pJ
+     - 0.0786 pJ
+   * - gain at ff_cold
+     - 2.0018
+     - 2.0021
+   * - residual at ff_cold
+     - 3.2 ps
+     - 6.4 ps
+   * - span at ff_cold
+     - 7.64 ns
+     - 8.75 ns
+   * - residual at ss_cold
+     - 10.6 ps
+     - 9.2 ps
+   * - residual at ss_hot
+     - 13.9 ps
+     - 8.4 ps
+
+Note that the previous cell already read less than the 8.72 ns given under Line shortened to 36
+cells after extraction, because its second layout had less wiring than the first. The energy per
+ns of residue rose by 0.6 % at tt, while the fixed energy fell by 0.036 pJ a doubling. On the new
+line the gain sigma over mean also reads 0.292 % at tt and 0.203 % at ff_cold.
