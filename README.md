@@ -19,51 +19,57 @@ of two pulse-width doublers, carried from 0.35 um CMOS at 3.3 V and 100 MHz to `
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. All come from the CI run of
-`.ci/run` on 2026-12-20 on a clean clone of commit 465272b, with trapezoidal integration at
-reltol = 1e-3. The channel's energy and the disabled current include the logic synthesized onto the
-kit's cells and run on transistors, from the synthesized netlist without wiring. The reset row comes
-from a separate `signoff sim` run of the reset bench on 2026-12-20.
+The delay line of both doublers is simulated from its drawn layout, extracted by Magic with
+capacitance only, in every bench that contains it. The other analog blocks are simulated from
+their schematics. All figures come from the CI run of `.ci/run` on 2026-12-21 on a clean clone of
+commit f0c5255, with trapezoidal integration at reltol = 1e-3. The channel's energy and the
+disabled current include the logic synthesized onto the kit's cells and run on transistors, from
+the synthesized netlist without wiring.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Doubler gain, line fit over 2.5 to 7.5 ns | 1.98 to 2.02 | 1.9992 | 2.0010 | 2.0014 | 2.0006 |
-| Doubler residual after offset and gain removal | at most 15 ps rms | 7.2 | 8.5 | 7.9 | 4.2 |
-| Line span at the fast corner | at least 7.5 ns | | | | 8.48 |
-| Doubler gain sigma over mean, 30 mismatch samples | at most 0.5 % | 0.286 % | 0.339 % | 0.360 % | 0.233 % |
-| Fine-code error, four stops | at most 6 LSB | 0.56 | 0.74 | 0.63 | 0.59 |
-| Fine-code error of the first stop after enable | at most 6 LSB | 0.75 | 0.30 | 0.03 | 0.67 |
-| Good conversions of four stops, none extra | exactly 4 | 4 | 4 | 4 | 4 |
-| Energy per conversion, worst of four stops | at most 40 pJ | 38.8 (19.5 channel and 19.3 logic) | | | |
-| Disabled supply current at 1.32 V, 105 C | at most 5 uA | | | | 3.23 (1.82 logic) |
-| Logic bench, failed checks | 0 | 0 | | | |
-| Outputs unknown after reset in Icarus | 0 | 0 | | | |
-| Synchronizer first stage settled after the falling edge | at most 2300 ps | 472 | 773 | 852 | 271 |
-| Narrowest CKG pulse over 16 EN phases | at least 2 ns | 2.477 | 2.465 | 2.462 | 2.487 |
+| Row | Limit | Line | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| Doubler gain, line fit over 2.5 to 7.5 ns | 1.98 to 2.02 | extracted | 2.0006 | 2.0026 | 2.0030 | 2.0022 |
+| Doubler gain, `signoff/hs_delay_line.toml` | 1.98 to 2.02 | extracted | 2.0014 | 2.0026 | 2.0031 | 2.0021 |
+| Doubler residual after offset and gain removal | at most 15 ps rms | extracted | 7.3 | 8.4 | 9.3 | 5.1 |
+| Line span at the fast corner | at least 7.5 ns | extracted | | | | 8.76 |
+| Doubler gain sigma over mean, 30 mismatch samples | at most 0.5 % | extracted | 0.292 % | 0.366 % | 0.375 % | 0.203 % |
+| Fine-code error, four stops | at most 6 LSB | extracted | 0.56 | 0.60 | 0.88 | 0.65 |
+| Fine-code error of the first stop after enable | at most 6 LSB | extracted | 0.75 | 0.80 | 0.97 | 0.00 |
+| Good conversions of four stops, none extra | exactly 4 | extracted | 4 | 4 | 4 | 4 |
+| Energy per conversion, worst of four stops | at most 40 pJ | extracted | 38.6 (19.3 channel and 19.3 logic) | | | |
+| Disabled supply current at 1.32 V, 105 C | at most 5 uA | extracted | | | | 3.27 (1.82 logic) |
+| Logic bench, failed checks | 0 | RTL | 0 | | | |
+| Outputs unknown after reset in Icarus | 0 | RTL | 0 | | | |
+| Synchronizer first stage settled after the falling edge | at most 2300 ps | none | 472 | 773 | 852 | 271 |
+| Narrowest CKG pulse over 16 EN phases | at least 2 ns | none | 2.477 | 2.465 | 2.462 | 2.487 |
 
-The first eleven rows are locked. The last two are the project's own rows for the synchronizer and
-the clock gate. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold
-(1.08 V, -40 C) and ff_cold (1.32 V, -40 C, and 105 C for the disabled current), with worst-case
-passives at ss and best-case at ff. Both planted faults were caught in that run. The model's rows,
-the logic's flow and the 32-stop sweep are not built yet.
+The first twelve rows are locked, the second one in the drawn line's own configuration, which
+also passed DRC and LVS in that run and signed off. The last two are the project's own rows for
+the synchronizer and the clock gate. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C),
+ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C, and 105 C for the disabled current), with
+worst-case passives at ss and best-case at ff. All three planted faults were caught in that run.
+The model's rows and the logic's flow are not built yet.
 
 The energy of the worst stop (stop 1) splits as below at tt. The clocked analog part is from the
-clocked_energy bench (3.56 pJ over a 31.7-period conversion, on the same clocked blocks) and the
-doublings are the rest. A doubling costs 0.442 pJ fixed and 0.079 pJ per ns of residue at tt, by the
-doubler bench's fit of each pulse's energy against its width.
+clocked_energy bench (3.56 pJ over a 31.7-period conversion, on the same clocked blocks, from a
+`signoff sim` run on 2026-12-20) and the doublings are the rest. A doubling costs 0.439 pJ fixed
+and 0.079 pJ per ns of residue at tt, by the doubler bench's fit of each pulse's energy against its
+width.
 
 | Part | Energy at tt |
 |---|---|
-| Channel, from the channel bench's supply | 19.5 pJ |
+| Channel, from the channel bench's supply | 19.3 pJ |
 | of which the clocked analog parts, from the clocked_energy bench | about 3.6 pJ |
-| of which the doublings and the rest, by difference | about 15.9 pJ |
+| of which the doublings and the rest, by difference | about 15.7 pJ |
 | Logic synthesized onto kit cells, on transistors, without wiring, to its own DONE | 19.3 pJ |
-| Whole channel | 38.8 pJ |
-| A period while armed and waiting for a stop, channel and logic | 0.147 pJ (0.057 and 0.090) |
+| Whole channel | 38.6 pJ |
+| A period while armed and waiting for a stop, channel and logic | 0.147 pJ |
 
 The design aims at 36.5 pJ, with 10 pJ for the logic, and that aim is still missed. Rows and aims
 still open, with their figures and reasons, are listed in `signoff/pending`, which CI prints. The
-runs outside CI (`make mismatch`, `make crossed`) are recorded in `doc/runs.rst`.
+runs outside CI (`make mismatch`, `make crossed`, `make sweep`) are recorded in `doc/runs.rst`. Over
+32 stop times at tt on the extracted line the worst fine-code error after one common offset is
+1.64 LSB, against the 3 LSB of the stretch row, and all 32 conversions are good.
 
 ## Delay line layout
 
@@ -118,8 +124,8 @@ code register takes 2 CODE + N_i in odd cycles and 2 CODE - N_i in even ones. Af
 
     CODE = sum over i = 1..8 of (-1)^(i-1) N_i 2^(8-i)   (mod 256)
 
-For example, in the CI run a stop at 0.086 of the period gave N = 3, 3, 3, 4, 3, 3, 4, 3 and CODE = 241 at tt. The
-ideal code falls by one for each LSB that the stop comes later in the period. The raw counts give the
+For example, in the CI run a stop at 0.086 of the period gave N = 3, 3, 3, 4, 3, 2, 2, 3 and
+CODE = 241 at tt. The ideal code falls by one for each LSB that the stop comes later in the period. The raw counts give the
 unwrapped value, and a conversion whose code disagrees with them is not counted as good.
 
 The logic raises LAST after the seventh edge of Y. The pulse former then holds A's input low from the
@@ -134,7 +140,7 @@ doublers are idle. A stop 3 periods after EN rises is converted.
 |---|---|
 | `sg13_lv` devices at 1.2 V in place of 0.35 um CMOS at 3.3 V | the sensor's process |
 | 200 MHz reference, 8 bits of 5 ns | a 19.5 ps LSB, close to the original 20 ps |
-| 50 bidirectional stages of two tristate inverters, enables at the rails | the drawn line holds {SPAN} ns at ff_cold, and rail-side enables cut the error of period 2 tau from 22 to 4.6 ps rms at ss_hot |
+| 50 bidirectional stages of two tristate inverters, enables at the rails | the drawn line holds 8.76 ns at ff_cold, and rail-side enables cut the error of period 2 tau from 22 to 4.6 ps rms at ss_hot |
 | slow stages, with long data devices and every width three quarters of the first cell's | a doubling takes about 30 % less energy, because fewer cells load DIR and each carries less current |
 | devices laid across the row, each data gate contacted at the edge of its own node | a line node carries 2 fF of wiring and never crosses a cell, which keeps the gain sigma under its row on the extracted line |
 | DIR and DIRB shorted together when the front turns round, before their drivers take over | the reversal's nets cross mid-rail together, which cut the gain sigma at ss_hot from 0.51 % to 0.25 % and the doubling's fixed energy by a sixth |
@@ -149,27 +155,27 @@ doublers are idle. A stop 3 periods after EN rises is converted.
 
 ## CPU time
 
-One thread per ngspice run on this machine (8 cores). The figures from the CI run named under
-Results read high, because the runs of that CI shared the machine. The sync, clock_gate and clocked_energy
-figures are from `signoff sim` runs earlier on 2026-12-20, on the same clocked blocks.
+One thread per ngspice run on this machine (8 cores), from the CI run named under Results, on the
+extracted line. The runs of that CI shared the machine, so the figures read high, and where a deck
+prints no CPU time its wall time is given.
 
-| Bench | What one run simulates | CPU time of one run | Run |
-|---|---|---|---|
-| doubler | 24 widths and the 12 ns span pulse, 344 ns | about 150 s of wall time | CI run |
-| doubler_mc | one mismatch sample, 50 ns (30 samples at each corner) | 14 to 47 s, 22 s on average | CI run |
-| channel | four stops, one ngspice process each, 250 to 290 ns each | 414 to 655 s a stop | CI run, every corner |
-| channel, logic at tt | the synthesized logic over each stop's run | 604 to 786 s a stop | CI run, tt |
-| idle | 60 ns disabled, logic in reset, 20 ps steps | 670 s | CI run, ff_cold at 105 C |
-| sync | 12 bisection runs and 61 steps of 1 ps, 7 ns each | about 78 s | `signoff sim`, four corners |
-| clock_gate | 16 enable phases, 501 ns | about 47 s | `signoff sim`, four corners |
-| clocked_energy | a 31.7-period conversion, armed and disabled windows | about 108 s | `signoff sim` at tt and ss_hot |
-| logic | Verilator build and 522 cases | about 19 s, mostly the build | `signoff sim` |
-| reset | Icarus compile and 34 periods from power-up through a reset | about 0.3 s | `signoff sim` |
+| Bench | What one run simulates | Time of one run |
+|---|---|---|
+| doubler | 24 widths and the 12 ns span pulse, 344 ns | 132 to 150 s of wall time |
+| doubler_mc | one mismatch sample, 50 ns (30 samples at each corner) | 16 to 55 s, 21 s on average |
+| channel | four stops, one ngspice process each, 250 to 290 ns each | 473 to 727 s a stop |
+| channel, logic at tt | the synthesized logic over each stop's run | 609 to 681 s a stop |
+| idle | 60 ns disabled, logic in reset, 20 ps steps | 788 s |
+| sync | 12 bisection runs and 61 steps of 1 ps, 7 ns each | 214 to 228 s of wall time |
+| clock_gate | 16 enable phases, 501 ns | 148 to 170 s of wall time |
+| logic | Verilator build and 522 cases | about 21 s, mostly the build |
+| reset | Icarus compile and 34 periods from power-up through a reset | under 0.1 s |
 
 At tt the channel bench runs its four logic runs after the channel runs, so one conversion with its
-logic costs about 23 CPU minutes there. The whole CI run, from a clean clone with the package
-installs, took 48 minutes of wall time on 8 cores on 2026-12-20, with one other ngspice run on the
-machine for its first 15 minutes.
+logic costs about 21 CPU minutes there. The whole CI run, from a clean clone with the package
+installs, took 46 minutes of wall time on 8 cores on 2026-12-21, with nothing else running.
+`make sweep` takes 41 minutes on 8 cores, and the layout, DRC, LVS and extraction of the line take
+under 20 s.
 
 ## Building and testing
 
