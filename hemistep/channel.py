@@ -324,12 +324,10 @@ def figures(runs, folders, seconds, vdd, logic_seconds=None):
     return lines
 
 
-def main():
+def run_group(group, with_logic):
+    """Convert one stop group in $SIGNOFF_DIR, and return its figure lines with the wall time last."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    group = int(os.environ.get("SIGNOFF_STOP_GROUP", "0"))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    # The energy row holds at tt on the nominal circuit, so mismatch samples skip the logic run.
-    with_logic = os.environ["SIGNOFF_CORNER"] == "tt" and not os.environ.get("SIGNOFF_SEED")
 
     # ngspice runs on when d_cosim finds no library, so a missing one is caught here
     if not LIBRARY.is_file():
@@ -339,8 +337,14 @@ def main():
 
     runs, folders, seconds, logic_seconds, wall = simulate(group, folder, os.environ["SIGNOFF_HEADER"],
                                                            os.environ["SIGNOFF_NETLIST"], with_logic)
-    print("\n".join(figures(runs, folders, seconds, vdd, logic_seconds if with_logic else None)))
-    print(f"wall_s = {wall:.1f}")
+    return figures(runs, folders, seconds, vdd, logic_seconds if with_logic else None) + [f"wall_s = {wall:.1f}"]
+
+
+def main():
+    group = int(os.environ.get("SIGNOFF_STOP_GROUP", "0"))
+    # The energy row holds at tt on the nominal circuit, so mismatch samples skip the logic run.
+    with_logic = os.environ["SIGNOFF_CORNER"] == "tt" and not os.environ.get("SIGNOFF_SEED")
+    print("\n".join(run_group(group, with_logic)))
 
 
 if __name__ == "__main__":

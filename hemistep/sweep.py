@@ -47,19 +47,10 @@ def group_of(text):
 
 
 def bench():
-    folder = Path(os.environ["SIGNOFF_DIR"])
     group = group_of(os.environ["SIGNOFF_STOP_GROUP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # ngspice runs on when d_cosim finds no library, so a missing one is caught here
-    if not channel.LIBRARY.is_file():
-        raise ValueError(f"{channel.LIBRARY} is missing: make logic builds it")
-
-    runs, folders, seconds, _, wall = channel.simulate(group, folder, os.environ["SIGNOFF_HEADER"],
-                                                       os.environ["SIGNOFF_NETLIST"], with_logic=False)
+    lines = channel.run_group(group, with_logic=False)
     print(f"stop_group = {group}")
-    print("\n".join(channel.figures(runs, folders, seconds, vdd)))
-    print(f"wall_s = {wall:.1f}")
+    print("\n".join(lines))
 
 
 def read_figures(text, where):
