@@ -84,6 +84,7 @@ data gate is contacted at the edge of its own node, so a line node is a single M
 cell boundary and never crosses a cell. DIR and DIRB run along the row on Metal2, far apart. The
 dummies hold A and DIR at VDD and B and DIRB at VSS, and load neither the line nor DIR and DIRB.
 The picture above shows the left end of the row (`make picture`, from the GDS of `make layout`).
+The figures below are from the CI run named under Results, on the line as Magic extracts it.
 
 | Figure | Value |
 |---|---|
