@@ -1,27 +1,22 @@
 * hemistep logic power bench, one logic run of the channel command bench
-* The run deck written by hemistep.channel adds the models, the cells, the synthesized netlist and
-* the sources ckg_src, rstb_src, y_src and busy_src, which replay one channel run, and fills in
-* $TSTOP and the folder that wrdata writes to.
+* The run deck written by hemistep.channel adds the models, the cells, the logic's netlist and
+* the sources ckg, rstb, y and busy, which replay one channel run at the logic's pins, and fills
+* in $TSTOP and the folder that wrdata writes to.
 
 * supplies, vddl measured
 Vddl vddl 0 PWL(0 0 1n {vdd})
 Vddo vddo 0 PWL(0 0 1n {vdd})
 
-* channel signals through kit buffers on the measured supply
-* CKG stands for the logic's clock root, so it takes the smallest kit buffer whose edges at
-* the netlist's clock pins stay under 150 ps (buf_1: 145 ps rising, 107 ps falling, 10 to 90 %, tt).
-Xbckg ckg ckg_src vddl 0 sg13g2_buf_1
-Xbrst rstb rstb_src vddl 0 sg13g2_buf_1
-Xby y y_src vddl 0 sg13g2_buf_1
-Xbbusy busy busy_src vddl 0 sg13g2_buf_1
-
 * device under test
+* Its inputs are the channel's own waveforms, edges and all, taken where the channel run loaded
+* them with the logic's pins, so the charge of those pins and their wiring is counted there.
 Xlogic ckg rstb y busy sen last done rv raw0 raw1 raw2 code0 code1 code2 code3 code4 code5 code6 code7
 + vddl 0 hs_logic_cells
 
-* output loads
-Xld0 ld0 sen vddo 0 sg13g2_inv_1
-Xld1 ld1 last vddo 0 sg13g2_inv_1
+* loads off the measured supply
+* SEN and LAST each drive one nand2 input in the pulse former, the other input high while armed.
+Xlsen lsen sen vddo vddo 0 sg13g2_nand2_1
+Xllast llast last vddo vddo 0 sg13g2_nand2_1
 Xld2 ld2 done vddo 0 sg13g2_inv_1
 Xld3 ld3 rv vddo 0 sg13g2_inv_1
 Xld4 ld4 raw0 vddo 0 sg13g2_inv_1

@@ -143,8 +143,9 @@ def conversions(table, level):
 def judge(table, run, vdd):
     """Figures of one run: its conversions, the planned stop's code and phase, and its energies.
 
-    The conversion's energy runs from the stop to DONE, and the armed energy over the window that
-    logic_power.armed_window picks after DONE.
+    The conversion's energy runs from the stop until SEN rises again after DONE and the channel is
+    armed for the next stop. The armed energy is taken over the window that
+    logic_power.armed_window picks after that.
     """
     level = vdd / 2
     times = table["time"]
@@ -160,7 +161,8 @@ def judge(table, run, vdd):
     every = conversions(table, level)
     mine = [item for item in every if item[0] > stop]
     result = {"stop": stop, "phase": stop_phase(stop, clock[0], PERIOD), "conversions": every, "code": None,
-              "done": None, "armed": None, "energy_pj": math.nan, "armed_pj": math.nan, "strays": 0}
+              "done": None, "rearmed": None, "armed": None, "energy_pj": math.nan, "armed_pj": math.nan,
+              "strays": 0}
 
     # SEN falling with DONE clears Y, so only later edges of Y start another conversion.
     if every:
@@ -171,25 +173,29 @@ def judge(table, run, vdd):
     if mine:
         done, code, _ = mine[0]
         result["code"], result["done"] = code, done
-        result["energy_pj"] = logic_power.energy(times, table["i(vdda)"], stop, done, vdd)
+        result["rearmed"] = logic_power.rearmed(table, done, vdd)
+        result["energy_pj"] = logic_power.energy(times, table["i(vdda)"], stop, result["rearmed"], vdd)
         result["armed"] = logic_power.armed_window(table, done, vdd)
         armed = logic_power.energy(times, table["i(vdda)"], *result["armed"], vdd)
         result["armed_pj"] = armed / logic_power.ARMED_PERIODS
     return result
 
 
-def add_logic(result, logic, vdd):
-    """Add the synthesized logic's energies to a run's result.
+def add_logic(result, logic, table, vdd):
+    """Add the energies of the logic on transistors to a run's result, on one window for both.
 
-    The conversion runs from the stop to the logic's own DONE, which comes some 0.6 ns after the
-    channel's because the cells and their clock gates are slower than d_cosim, so the load that
-    raises DONE is counted. The armed window is the channel's.
+    The logic's cells raise DONE and SEN some 0.6 ns after d_cosim does, so the window ends when the
+    later of the two SENs rises, and the channel's energy is taken again over it. The armed window
+    is the channel's.
     """
     if result["done"] is None:
         raise ValueError("the run has no conversion of its stop to add the logic's energy to")
     done = logic_power.check(logic, result["done"], result["code"], vdd)
+    result["rearmed"] = max(result["rearmed"], logic_power.rearmed(logic, done, vdd))
+    window = (result["stop"], result["rearmed"])
+    result["energy_pj"] = logic_power.energy(table["time"], table["i(vdda)"], *window, vdd)
     times = logic["time"]
-    result["energy_logic_pj"] = logic_power.energy(times, logic["i(vddl)"], result["stop"], done, vdd)
+    result["energy_logic_pj"] = logic_power.energy(times, logic["i(vddl)"], *window, vdd)
     result["armed_logic_pj"] = (logic_power.energy(times, logic["i(vddl)"], *result["armed"], vdd)
                                 / logic_power.ARMED_PERIODS)
     return result
@@ -263,6 +269,7 @@ def energy_lines(runs, results, with_logic):
     """Energy figures: the worst stop's conversion and armed period, with each stop's parts."""
     lines = []
     for run, result in zip(runs, results):
+        lines.append(f"stop{run.index}_window_periods = {(result['rearmed'] - result['stop']) / PERIOD:.2f}")
         lines.append(f"stop{run.index}_energy_channel_pj = {result['energy_pj']:.3f}")
         if with_logic:
             lines.append(f"stop{run.index}_energy_logic_pj = {result['energy_logic_pj']:.3f}")
@@ -278,7 +285,7 @@ def energy_lines(runs, results, with_logic):
     totals = [result["energy_pj"] + result["energy_logic_pj"] for result in results]
     worst = results[int(np.argmax(totals))]
     lines.append(f"energy_channel_pj = {worst['energy_pj']:.3f}")
-    lines.append(f"energy_logic_synthesized_pj = {worst['energy_logic_pj']:.3f}")
+    lines.append(f"energy_logic_pj = {worst['energy_logic_pj']:.3f}")
     lines.append(f"energy_pj = {max(totals):.3f}")
     armed = max(result["armed_pj"] + result["armed_logic_pj"] for result in results)
     lines.append(f"armed_energy_per_period_pj = {armed:.3f}")
@@ -288,10 +295,11 @@ def energy_lines(runs, results, with_logic):
 def figures(runs, folders, seconds, vdd, logic_seconds=None):
     """Figures of the four runs. With logic_seconds given, each folder's logic run is added."""
     with_logic = logic_seconds is not None
-    results = [judge(read_table(place / "channel.txt"), run, vdd) for run, place in zip(runs, folders)]
+    tables = [read_table(place / "channel.txt") for place in folders]
+    results = [judge(table, run, vdd) for table, run in zip(tables, runs)]
     if with_logic:
-        for result, place in zip(results, folders):
-            add_logic(result, logic_power.read_table(place / "logic.txt"), vdd)
+        for result, table, place in zip(results, tables, folders):
+            add_logic(result, logic_power.read_table(place / "logic.txt"), table, vdd)
 
     # each stop
     lines = []

@@ -1,4 +1,4 @@
-"""Synthesized logic on transistors, replaying the boundary signals of a channel run."""
+"""Logic on transistors, replaying the boundary signals of a channel run."""
 
 import math
 import os
@@ -13,7 +13,7 @@ from .edges import crossings, read_table as read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "logic_power.sp"
 NETLIST = ROOT / "build" / "logic" / "hs_logic_cells.spice"
-REPLAYED = {"ckg_src": "v(ckg)", "rstb_src": "v(rstb)", "y_src": "v(y)", "busy_src": "v(busy)"}
+REPLAYED = {"ckg": "v(ckg)", "rstb": "v(rstb)", "y": "v(y)", "busy": "v(busy)"}
 COLUMNS = ["time", "v(sen)", "v(done)"] + [f"v(code{bit})" for bit in range(8)] + ["i(vddl)"]
 TOLERANCE = 2e-3
 ARMED_PERIODS = 4
@@ -101,6 +101,15 @@ def rising(times, values, level):
     return moments[sense > 0]
 
 
+def rearmed(table, done, vdd):
+    """Time at which SEN rises again after DONE, which ends a conversion's energy window."""
+    sen = rising(table["time"], table["v(sen)"], vdd / 2)
+    sen = sen[sen > done]
+    if not len(sen):
+        raise ValueError(f"SEN never rises after DONE at {done:.4g} s, so the channel is not armed again")
+    return float(sen[0])
+
+
 def armed_window(table, done, vdd):
     """Start and end of the armed periods that follow a conversion.
 
@@ -108,34 +117,29 @@ def armed_window(table, done, vdd):
     CKG from the first rising CKG edge after that, so it holds no edge of SEN. A channel run ends
     eight periods after DONE, which leaves five such periods in every run.
     """
-    level = vdd / 2
-    times = table["time"]
-    sen = rising(times, table["v(sen)"], level)
-    sen = sen[sen > done]
-    if not len(sen):
-        raise ValueError(f"SEN never rises after DONE at {done:.4g} s")
-    clock = rising(times, table["v(ckg)"], level)
-    clock = clock[clock > sen[0]]
+    sen = rearmed(table, done, vdd)
+    clock = rising(table["time"], table["v(ckg)"], vdd / 2)
+    clock = clock[clock > sen]
     if len(clock) < ARMED_PERIODS + 1:
         raise ValueError(f"the run ends {len(clock)} CKG edges after SEN rises, short of {ARMED_PERIODS + 1}")
     return float(clock[0]), float(clock[ARMED_PERIODS])
 
 
 def check(logic, done, code, vdd):
-    """The synthesized logic must raise DONE with the channel's and hold the same code."""
+    """The logic on transistors must raise DONE with the channel's and hold the same code."""
     level = vdd / 2
     times = logic["time"]
     edges = rising(times, logic["v(done)"], level)
     near = edges[np.abs(edges - done) < DONE_SLIP]
     if len(near) != 1:
-        raise ValueError(f"the synthesized logic raised DONE {len(near)} times within "
+        raise ValueError(f"the logic on transistors raised DONE {len(near)} times within "
                          f"{DONE_SLIP * 1e9:.1f} ns of the channel's DONE at {done:.4g} s")
     moment = near[0] + PERIOD / 2
     if moment > times[-1]:
         raise ValueError("the logic run ends before its code can be read")
     found = sum(int(np.interp(moment, times, logic[f"v(code{bit})"]) > level) << bit for bit in range(8))
     if found != code:
-        raise ValueError(f"the synthesized logic read code {found} where the channel read {code}")
+        raise ValueError(f"the logic on transistors read code {found} where the channel read {code}")
     return float(near[0])
 
 

@@ -66,8 +66,9 @@ def test_one_conversion_reads_back():
     assert result["code"] == code
     assert result["conversions"][0][2] == counts
     assert result["phase"] == pytest.approx(0.1, abs=0.01)
-    # 1 mA at 1.2 V from the stop to DONE
-    assert result["energy_pj"] == pytest.approx(1.2e-3 * (done - stop) * 1e12, rel=0.01)
+    # 1 mA at 1.2 V from the stop until SEN rises again, two periods after DONE
+    assert result["rearmed"] == pytest.approx(done + 2 * PERIOD, abs=0.02e-9)
+    assert result["energy_pj"] == pytest.approx(1.2e-3 * (done + 2 * PERIOD - stop) * 1e12, rel=0.01)
 
 
 def test_y_edges_after_done_are_strays():
@@ -117,12 +118,13 @@ def test_stimulus_text():
 
 
 def logic_table(table, done, code, delay=0.3e-9, current=-0.5e-3):
-    """A logic run's table over the same span, DONE late by delay and holding code after it."""
+    """A logic run's table over the same span, DONE and SEN late by delay, holding code after DONE."""
     times = table["time"]
     logic = {name: np.zeros_like(times) for name in LOGIC_COLUMNS}
     logic["time"] = times
     after = times > done + delay
     logic["v(done)"][after] = VDD
+    logic["v(sen)"] = np.where((times < done + delay) | (times > done + delay + 2 * PERIOD), VDD, 0.0)
     for bit in range(8):
         logic[f"v(code{bit})"][after] = VDD * (code >> bit & 1)
     logic["i(vddl)"][:] = current
@@ -147,43 +149,71 @@ def test_armed_energy_is_per_period_after_sen_returns():
     assert end - start == pytest.approx(4 * PERIOD, abs=0.05e-9)
     # 0.25 mA at 1.2 V for one 5 ns period
     assert result["armed_pj"] == pytest.approx(1.5, rel=0.01)
-    assert result["energy_pj"] == pytest.approx(1.2e-3 * (done - result["stop"]) * 1e12, rel=0.01)
+    # 1 mA to DONE, then 0.25 mA for the two periods until SEN rises
+    assert result["energy_pj"] == pytest.approx(1.2e-3 * (done - result["stop"]) * 1e12 + 3.0, rel=0.01)
 
 
-def test_armed_window_needs_sen_and_enough_periods():
-    run, table, done, _ = converted()
+def test_a_record_with_no_rearming_fails():
+    run, table, done, code = converted()
     late = table.copy()
     late["v(sen)"] = np.where(table["time"] < done, VDD, 0.0)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="not armed again"):
         judge(late, run, VDD)
+    result = judge(table, run, VDD)
+    asleep = logic_table(table, done, code)
+    asleep["v(sen)"] = np.where(table["time"] < done, VDD, 0.0)
+    with pytest.raises(ValueError, match="not armed again"):
+        add_logic(result, asleep, table, VDD)
+
+
+def test_armed_window_needs_enough_periods():
+    run, table, done, _ = converted()
     short = {name: values[table["time"] < done + 6 * PERIOD] for name, values in table.items()}
     with pytest.raises(ValueError):
         judge(short, run, VDD)
 
 
-def test_logic_energy_runs_to_the_logics_own_done():
+def test_logic_energy_runs_to_the_later_rearming_on_both_supplies():
     run, table, done, code = converted()
-    result = add_logic(judge(table, run, VDD), logic_table(table, done, code, delay=0.6e-9), VDD)
-    # 0.5 mA at 1.2 V from the stop to the logic's DONE, 0.6 ns after the channel's (0.36 pJ more)
-    assert result["energy_logic_pj"] == pytest.approx(0.6e-3 * (done + 0.6e-9 - result["stop"]) * 1e12, abs=0.05)
+    result = add_logic(judge(table, run, VDD), logic_table(table, done, code, delay=0.6e-9), table, VDD)
+    # The logic's SEN rises 0.6 ns after the channel's, at DONE + 10.6 ns, and both windows end there:
+    # the logic's 0.5 mA from the stop, the channel's 1 mA to DONE and 0.25 mA after it.
+    end = done + 2 * PERIOD + 0.6e-9
+    assert result["rearmed"] == pytest.approx(end, abs=0.02e-9)
+    assert result["energy_logic_pj"] == pytest.approx(0.6e-3 * (end - result["stop"]) * 1e12, abs=0.02)
+    assert result["energy_pj"] == pytest.approx(1.2e-3 * (done - result["stop"]) * 1e12 + 0.3e-3 * 10.6e3,
+                                                abs=0.02)
     assert result["armed_logic_pj"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_an_early_logic_sen_leaves_the_channels_window():
+    run, table, done, code = converted()
+    alone = judge(table, run, VDD)
+    early = logic_table(table, done, code, delay=0.3e-9)
+    early["v(sen)"] = np.where(table["time"] > done + 1.5 * PERIOD, VDD, 0.0)
+    result = add_logic(judge(table, run, VDD), early, table, VDD)
+    assert result["rearmed"] == pytest.approx(alone["rearmed"])
+    assert result["energy_pj"] == pytest.approx(alone["energy_pj"])
+    assert result["energy_logic_pj"] == pytest.approx(0.6e-3 * (done + 2 * PERIOD - result["stop"]) * 1e12,
+                                                      abs=0.02)
 
 
 def test_logic_that_disagrees_fails():
     run, table, done, code = converted()
     result = judge(table, run, VDD)
     with pytest.raises(ValueError):
-        add_logic(result, logic_table(table, done, code ^ 0x10), VDD)
+        add_logic(result, logic_table(table, done, code ^ 0x10), table, VDD)
     with pytest.raises(ValueError):
-        add_logic(result, logic_table(table, done, code, delay=PERIOD + 0.3e-9), VDD)
+        add_logic(result, logic_table(table, done, code, delay=PERIOD + 0.3e-9), table, VDD)
     silent = logic_table(table, done, code)
     silent["v(done)"][:] = 0.0
     with pytest.raises(ValueError):
-        add_logic(result, silent, VDD)
+        add_logic(result, silent, table, VDD)
 
 
 def parts(channel, logic, armed_channel=1.0, armed_logic=0.5):
-    return {"energy_pj": channel, "energy_logic_pj": logic, "armed_pj": armed_channel, "armed_logic_pj": armed_logic}
+    return {"energy_pj": channel, "energy_logic_pj": logic, "armed_pj": armed_channel, "armed_logic_pj": armed_logic,
+            "stop": 0.0, "rearmed": 170e-9}
 
 
 def figure(lines, name):
@@ -199,7 +229,7 @@ def test_worst_stop_is_taken_on_the_sum_in_either_order():
         lines = energy_lines(runs, order, True)
         assert figure(lines, "energy_pj") == pytest.approx(15.0)
         assert figure(lines, "energy_channel_pj") == pytest.approx(10.0)
-        assert figure(lines, "energy_logic_synthesized_pj") == pytest.approx(5.0)
+        assert figure(lines, "energy_logic_pj") == pytest.approx(5.0)
         assert figure(lines, "armed_energy_per_period_pj") == pytest.approx(1.75)
 
 
@@ -259,7 +289,7 @@ def test_each_channel_run_is_followed_by_its_logic_run(fake_runs):
     assert all((place / "logic.sp").is_file() for place in places)
     lines = figures(runs, places, seconds, VDD, logic_seconds)
     assert "good_conversions = 4" in lines
-    assert figure(lines, "energy_logic_synthesized_pj") > 0
+    assert figure(lines, "energy_logic_pj") > 0
     assert figure(lines, "stop3_logic_cpu_s") >= 0
 
 
