@@ -4,6 +4,7 @@
 * writes to.
 .include ../cells/hs_channel.spice
 .include spad.spice
+.include $ROOT/build/logic/hs_logic_routed.spice
 
 * supplies
 Vdda vdda 0 PWL(0 0 1n {vdd})
@@ -20,13 +21,13 @@ Xspad gate stop vddb 0 spad_front
 * device under test
 Xdut clk en stop ckg rstb y busy sen last vdda 0 hs_channel
 
-* logic boundary: kit buffers, then bridges with 1 ps delays
-Xbckg ckg_l ckg vdda 0 sg13g2_buf_1
-Xbrst rstb_l rstb vdda 0 sg13g2_buf_1
-Xby y_l y vdda 0 sg13g2_buf_1
-Xbbusy busy_l busy vdda 0 sg13g2_buf_1
+* logic boundary
+* The logic's routed input pins and wiring load the channel's nets, and the bridges read those nets
+* directly. SEN and LAST reach the channel through buffers off vdda, because the logic's run on
+* transistors counts its own output drivers.
+Xpins ckg rstb y busy vddb 0 hs_logic_pins
 * The first node of a d_cosim vector is its most significant bit.
-Ain [busy_l y_l rstb_l ckg_l] [dbusy dy drstb dckg] to_logic
+Ain [busy y rstb ckg] [dbusy dy drstb dckg] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 Alogic [dbusy dy drstb dckg] [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 draw2 draw1 draw0 drv ddone dlast dsen] hs_logic
@@ -35,8 +36,8 @@ Alogic [dbusy dy drstb dckg] [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 draw2 draw1 draw0 
 Aout [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 draw2 draw1 draw0 drv ddone dlast dsen]
 + [code7 code6 code5 code4 code3 code2 code1 code0 raw2 raw1 raw0 rv done last_l sen_l] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1p t_fall=1p)
-Xbsen sen sen_l vdda 0 sg13g2_buf_1
-Xblast last last_l vdda 0 sg13g2_buf_1
+Xbsen sen sen_l vddb 0 sg13g2_buf_1
+Xblast last last_l vddb 0 sg13g2_buf_1
 
 * output loads
 Xld1 ld1 done vddb 0 sg13g2_inv_1

@@ -1,10 +1,14 @@
 * hemistep idle bench: channel disabled, clock running, stops arriving
 .include ../cells/hs_channel.spice
 .include spad.spice
-.include $ROOT/build/logic/hs_logic_cells.spice
+.include $ROOT/build/logic/hs_logic_routed.spice
 
 * supplies
+* The logic's supply is up from the operating point on, with the channel's outputs at 0 V, so the
+* logic starts in reset at its settled leakage. Its floating stack nodes take about 0.5 us to settle
+* after a supply ramp, ten times the length of the run.
 Vdda vdda 0 PWL(0 0 1n {vdd})
+Vddl vddl 0 {vdd}
 Vddb vddb 0 PWL(0 0 1n {vdd})
 
 * clock running, EN held low, an avalanche every 20 ns
@@ -15,19 +19,10 @@ Xenbuf en en_src vddb 0 sg13g2_buf_1
 Vgate gate 0 PULSE(0 1 3.3n 50p 50p 1n 20n)
 Xspad gate stop vddb 0 spad_front
 
-* device under test
+* channel and routed logic, wired as on the chip
 Xdut clk en stop ckg rstb y busy sen last vdda 0 hs_channel
-
-* synthesized logic on vdda, held in reset by RSTB, with Vlogic as an ammeter for its share
-Vlogic vdda vddl 0
-Xbckg ckg_l ckg vddl 0 sg13g2_buf_4
-Xbrst rstb_l rstb vddl 0 sg13g2_buf_1
-Xby y_l y vddl 0 sg13g2_buf_1
-Xbbusy busy_l busy vddl 0 sg13g2_buf_1
-Xlogic ckg_l rstb_l y_l busy_l sen_l last_l done rv raw0 raw1 raw2 code0 code1 code2 code3 code4 code5 code6
-+ code7 vddl 0 hs_logic_cells
-Xbsen sen sen_l vdda 0 sg13g2_buf_1
-Xblast last last_l vdda 0 sg13g2_buf_1
+Xlogic ckg rstb y busy sen last done rv raw0 raw1 raw2 code0 code1 code2 code3 code4 code5 code6 code7
++ vddl 0 hs_logic_cells
 
 * output loads
 Xld1 ld1 done vddb 0 sg13g2_inv_1
@@ -50,9 +45,15 @@ Xld13 ld13 code7 vddb 0 sg13g2_inv_1
 .ic v(xdut.xrx.xen.a)={vdd/2} v(xdut.xrx.xen.b)={vdd/2} v(xdut.xrx.xen.qb)={vdd/2}
 .ic v(xdut.xrx.xrst.a)={vdd/2} v(xdut.xrx.xrst.b)={vdd/2} v(xdut.xrx.xrst.qb)={vdd/2}
 
-.save i(vdda) i(vlogic)
+* The currents are averaged over the last 20 ns, which hold four clock periods and one stop, and
+* over the 20 ns before, and the two totals must agree to show that the current had settled.
+.save i(vdda) i(vddl)
 .tran 20p 60n 0 20p
-.meas tran idd_avg avg i(vdda) from=40n to=60n
-.meas tran idd_ua param='-idd_avg*1e6'
-.meas tran logic_avg avg i(vlogic) from=40n to=60n
-.meas tran idd_logic_ua param='logic_avg*1e6'
+.meas tran channel_avg avg i(vdda) from=40n to=60n
+.meas tran logic_avg avg i(vddl) from=40n to=60n
+.meas tran channel_early avg i(vdda) from=20n to=40n
+.meas tran logic_early avg i(vddl) from=20n to=40n
+.meas tran idd_channel_ua param='-channel_avg*1e6'
+.meas tran idd_logic_ua param='-logic_avg*1e6'
+.meas tran idd_ua param='-(channel_avg+logic_avg)*1e6'
+.meas tran idd_drift_pct param='100*abs((channel_avg+logic_avg)/(channel_early+logic_early)-1)'

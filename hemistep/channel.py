@@ -181,6 +181,28 @@ def judge(table, run, vdd):
     return result
 
 
+def port_delays(table, vdd):
+    """Delays of Y's edges and of RSTB rising from the rising CKG edge before each, in ns.
+
+    Only the synchronizer's edges of Y are timed, which come while SEN is high. SEN falling clears Y
+    in REST, two periods before the logic reads Y again. RSTB falls with EN asynchronously, as a
+    reset is asserted, so only its release is timed.
+    """
+    level = vdd / 2
+    times = table["time"]
+    clock = crossings(times, table["v(ckg)"], level)
+    y = edge_crossings(times, table["v(y)"], level)[0]
+    y = y[np.interp(y, times, table["v(sen)"]) > level]
+    found = {}
+    for name, moments in (("y", y), ("rstb", crossings(times, table["v(rstb)"], level))):
+        moments = moments[moments > clock[0]] if len(clock) else moments
+        if not len(moments):
+            raise ValueError(f"{name.upper()} has no edge after the first rising CKG edge")
+        before = clock[np.searchsorted(clock, moments) - 1]
+        found[name] = (moments - before) * 1e9
+    return found
+
+
 def add_logic(result, logic, table, vdd):
     """Add the energies of the logic on transistors to a run's result, on one window for both.
 
@@ -297,6 +319,7 @@ def figures(runs, folders, seconds, vdd, logic_seconds=None):
     with_logic = logic_seconds is not None
     tables = [read_table(place / "channel.txt") for place in folders]
     results = [judge(table, run, vdd) for table, run in zip(tables, runs)]
+    delays = [port_delays(table, vdd) for table in tables]
     if with_logic:
         for result, table, place in zip(results, tables, folders):
             add_logic(result, logic_power.read_table(place / "logic.txt"), table, vdd)
@@ -320,6 +343,12 @@ def figures(runs, folders, seconds, vdd, logic_seconds=None):
     lines.append(f"done_pulses = {len(every)}")
     lines.append(f"stray_y_edges = {strays}")
 
+    # port delays that the logic's constraints assume
+    for name in ("y", "rstb"):
+        values = np.concatenate([delay[name] for delay in delays])
+        lines.append(f"{name}_delay_max_ns = {values.max():.3f}")
+        lines.append(f"{name}_delay_min_ns = {values.min():.3f}")
+
     # code errors and energies, once every stop has its code
     if all(result["code"] is not None for result in results):
         codes = [result["code"] for result in results]
@@ -338,10 +367,10 @@ def run_group(group, with_logic):
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # ngspice runs on when d_cosim finds no library, so a missing one is caught here
+    # The routed netlist's pins load the channel at every corner, and its cells run at tt.
     if not LIBRARY.is_file():
         raise ValueError(f"{LIBRARY} is missing: make logic builds it")
-    if with_logic:
-        logic_power.netlist_ready()
+    logic_power.netlist_ready()
 
     runs, folders, seconds, logic_seconds, wall = simulate(group, folder, os.environ["SIGNOFF_HEADER"],
                                                            os.environ["SIGNOFF_NETLIST"], with_logic)

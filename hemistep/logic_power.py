@@ -12,7 +12,7 @@ from .edges import crossings, read_table as read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "logic_power.sp"
-NETLIST = ROOT / "build" / "logic" / "hs_logic_cells.spice"
+NETLIST = ROOT / "build" / "logic" / "hs_logic_routed.spice"
 REPLAYED = {"ckg": "v(ckg)", "rstb": "v(rstb)", "y": "v(y)", "busy": "v(busy)"}
 COLUMNS = ["time", "v(sen)", "v(done)"] + [f"v(code{bit})" for bit in range(8)] + ["i(vddl)"]
 TOLERANCE = 2e-3
@@ -143,12 +143,14 @@ def check(logic, done, code, vdd):
     return float(near[0])
 
 
-def netlist_ready(path=NETLIST):
-    if not Path(path).is_file():
+def netlist_ready(path=None):
+    path = Path(path or NETLIST)
+    if not path.is_file():
         raise ValueError(f"{path} is missing: make netlist builds it")
-    text = Path(path).read_text()
-    if not re.search(r"(?m)^\.subckt hs_logic_cells\b", text):
-        raise ValueError(f"{path} holds no hs_logic_cells subcircuit")
+    text = path.read_text()
+    for name in ("hs_logic_cells", "hs_logic_pins"):
+        if not re.search(rf"(?m)^\.subckt {name}\b", text):
+            raise ValueError(f"{path} holds no {name} subcircuit")
     return path
 
 

@@ -1,7 +1,7 @@
 """Replay of one recorded channel run through a logic netlist on transistors, while designing."""
 
 import argparse
-import subprocess
+import shutil
 import sys
 from pathlib import Path
 
@@ -9,15 +9,20 @@ from . import channel, logic_power
 from .cycle import PERIOD
 
 
-def replay(record, netlist, header, out, vdd):
-    """Energies of one channel run of group 0, whose folder is named stopN, with netlist as its logic."""
+def replay(record, netlist, header, init, out, vdd):
+    """Energies of one channel run of group 0, whose folder is named stopN, with netlist as its logic.
+
+    init is the .spiceinit that loads the kit's device models, which ngspice reads from its folder.
+    """
     record, out = Path(record), Path(out)
+    netlist, header = Path(netlist).resolve(), Path(header).resolve()
     index = int(record.name.removeprefix("stop"))
     run = channel.plan(index, channel.phases(0)[index])
     table = channel.read_table(record / "channel.txt")
     result = channel.judge(table, run, vdd)
 
     out.mkdir(parents=True, exist_ok=True)
+    shutil.copy(init, out / ".spiceinit")
     (out / "logic.sp").write_text(logic_power.deck(table, out, header, logic_power.kit_cells(), netlist))
     process = channel.start(out, "logic.sp", "logic.log")
     problem = channel.outcome(out, "logic.log", process.wait())
@@ -31,11 +36,12 @@ def main(argv=None):
     parser.add_argument("record", help="folder of one channel run (stop0 to stop3 of group 0), with channel.txt")
     parser.add_argument("--netlist", default=str(logic_power.NETLIST))
     parser.add_argument("--header", required=True, help="the models header of the run, header.spice")
+    parser.add_argument("--init", required=True, help="the .spiceinit of the run, in the spice folder of its output")
     parser.add_argument("--out", required=True)
     parser.add_argument("--vdd", type=float, default=1.2)
     options = parser.parse_args(argv)
 
-    result = replay(options.record, options.netlist, options.header, options.out, options.vdd)
+    result = replay(options.record, options.netlist, options.header, options.init, options.out, options.vdd)
     print(f"window_periods = {(result['rearmed'] - result['stop']) / PERIOD:.2f}")
     print(f"energy_channel_pj = {result['energy_pj']:.3f}")
     print(f"energy_logic_pj = {result['energy_logic_pj']:.3f}")

@@ -3,8 +3,8 @@ import os
 import numpy as np
 import pytest
 
-from hemistep.channel import (COLUMNS, Plan, add_logic, crossings, energy_lines, figures, judge, phases, plan, pwl,
-                              read_table, simulate)
+from hemistep.channel import (COLUMNS, Plan, add_logic, crossings, energy_lines, figures, judge, phases, plan,
+                              port_delays, pwl, read_table, simulate)
 from hemistep.cycle import PERIOD, code_of
 from hemistep.logic_power import COLUMNS as LOGIC_COLUMNS
 
@@ -19,7 +19,7 @@ def synthetic(stop, counts, code, done_delay=5e-12, energy_current=-1e-3):
     table["v(clk)"] = np.where((times - 1e-9) % PERIOD < PERIOD / 2, VDD, 0.0)
     table["v(ckg)"] = table["v(clk)"].copy()
     table["v(en)"][:] = VDD
-    table["v(rstb)"][:] = VDD
+    table["v(rstb)"] = np.where(times > 6.15e-9, VDD, 0.0)
     table["v(stop)"] = np.where((times > stop) & (times < stop + 3e-9), VDD, 0.0)
     moment = stop + PERIOD
     for count in counts:
@@ -313,3 +313,27 @@ def test_failed_or_silent_logic_run_fails_the_bench(fake_runs, monkeypatch):
     runs, places, seconds, logic_seconds, _ = simulate(0, folder / "silent", "/header.spice", "/netlist.spice", True)
     with pytest.raises(ValueError):
         figures(runs, places, seconds, VDD, logic_seconds)
+
+
+def test_port_delays_count_from_the_rising_ckg_edge_before():
+    times = np.arange(0, 40e-9, 5e-12)
+    clock = np.where((times - 1e-9) % PERIOD < PERIOD / 2, VDD, 0.0)
+    # Y rises 0.2 ns after the edge at 11 ns and falls 0.45 ns after the one at 21 ns. RSTB falls
+    # asynchronously at 3.7 ns, which is not timed, and is released 0.15 ns after the edge at 6 ns.
+    # A third edge at 31.6 ns comes while SEN is low, as the clear in REST, and is not timed.
+    y = np.where(((times > 11.2e-9) & (times < 21.45e-9)) | (times > 31.6e-9), VDD, 0.0)
+    for order in (y, VDD - y):
+        table = {"time": times, "v(ckg)": clock, "v(y)": order, "v(sen)": np.where(times < 30e-9, VDD, 0.0),
+                 "v(rstb)": np.where((times < 3.7e-9) | (times > 6.15e-9), VDD, 0.0)}
+        found = port_delays(table, VDD)
+        assert sorted(found["y"]) == pytest.approx([0.2, 0.45], abs=0.01)
+        assert list(found["rstb"]) == pytest.approx([0.15], abs=0.01)
+
+
+def test_port_delays_need_an_edge():
+    times = np.arange(0, 20e-9, 5e-12)
+    table = {"time": times, "v(ckg)": np.where((times - 1e-9) % PERIOD < PERIOD / 2, VDD, 0.0),
+             "v(y)": np.zeros_like(times), "v(sen)": np.full_like(times, VDD),
+             "v(rstb)": np.where(times > 6.15e-9, VDD, 0.0)}
+    with pytest.raises(ValueError, match="Y has no edge"):
+        port_delays(table, VDD)

@@ -113,6 +113,10 @@ def test_netlist_must_be_built(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(ValueError):
         netlist_ready(empty)
+    half = tmp_path / "half.spice"
+    half.write_text(".subckt hs_logic_cells CKG VDD VSS\n.ends\n")
+    with pytest.raises(ValueError, match="hs_logic_pins"):
+        netlist_ready(half)
     good = tmp_path / "good.spice"
-    good.write_text(".subckt hs_logic_cells CKG VDD VSS\n.ends\n")
+    good.write_text(".subckt hs_logic_cells CKG VDD VSS\n.ends\n.subckt hs_logic_pins CKG VDD VSS\n.ends\n")
     assert netlist_ready(good) == good

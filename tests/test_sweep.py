@@ -155,8 +155,11 @@ def fake_group(tmp_path, monkeypatch):
         write_columns(tables / f"stop{index}_channel.txt", {name: values[::10] for name, values in table.items()}, COLUMNS)
     library = tmp_path / "hs_logic.so"
     library.write_text("")
+    netlist = tmp_path / "hs_logic_routed.spice"
+    netlist.write_text(".subckt hs_logic_cells CKG VDD VSS\n.ends\n.subckt hs_logic_pins CKG VDD VSS\n.ends\n")
 
     monkeypatch.setattr(channel, "LIBRARY", library)
+    monkeypatch.setattr(channel.logic_power, "NETLIST", netlist)
     monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
     monkeypatch.setenv("FAKE_TABLES", str(tables))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
