@@ -101,8 +101,12 @@ class Reader:
         return name
 
 
-def parse(text):
-    """(module name, {net: 'input', 'output' or 'wire'}, [(cell, instance, {pin: net or None})])."""
+def parse(text, joins=None):
+    """(module name, {net: 'input', 'output' or 'wire'}, [(cell, instance, {pin: net or None})]).
+
+    A list given as joins takes (net, net) for each assignment of one net to another,
+    which are refused otherwise.
+    """
     reader = Reader(text)
     reader.take("name", "module")
     module = reader.take("name")
@@ -129,6 +133,13 @@ def parse(text):
                 if reader.peek() != ("mark", ","):
                     break
                 reader.take("mark", ",")
+            reader.take("mark", ";")
+            continue
+
+        if word == "assign" and joins is not None:
+            target = reader.net()
+            reader.take("mark", "=")
+            joins.append((target, reader.net()))
             reader.take("mark", ";")
             continue
 
@@ -182,10 +193,8 @@ def node_names(nets):
     return nodes
 
 
-def convert(verilog, library):
-    """SPICE text of the netlist, and the instance count of each cell."""
-    _, nets, instances = parse(verilog)
-    nodes = node_names(nets)
+def instance_lines(instances, nodes, library):
+    """One SPICE line a cell in the kit's pin order, and the instance count of each cell."""
     lines, names, counts = [], set(), Counter()
 
     for cell, instance, pins in instances:
@@ -217,7 +226,13 @@ def convert(verilog, library):
                 connections.append(nodes[pins[pin]])
         lines.append(" ".join([name] + connections + [cell]))
         counts[cell] += 1
+    return lines, counts
 
+
+def convert(verilog, library):
+    """SPICE text of the netlist, and the instance count of each cell."""
+    _, nets, instances = parse(verilog)
+    lines, counts = instance_lines(instances, node_names(nets), library)
     if not lines:
         raise NetlistError("the netlist has no cells")
     header = [f"* channel logic on sg13g2 standard cells, {sum(counts.values())} cells",
