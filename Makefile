@@ -19,40 +19,42 @@ help:
 	@echo "make logic      the logic's d_cosim library"
 	@echo "make netlist    the logic synthesized onto the kit's cells, as SPICE"
 	@echo "make layout     the delay line drawn in Magic, as GDS"
+	@echo "make flow       the logic placed and routed by ORFS; make routed, its netlist and wiring as SPICE"
 	@echo "make picture    doc/hs_delay_line.png, the left end of the drawn line"
 	@echo "make clean      remove build/"
 
 include mk/logic.mk
 include mk/netlist.mk
 include mk/layout.mk
+include mk/flow.mk
 
 all: channel
 
-channel: logic netlist layout
+channel: logic netlist layout routed
 	$(SIGNOFF) sim signoff/hemistep.toml channel --corner tt
 
-sim: logic netlist layout
+sim: logic netlist layout routed
 	$(SIGNOFF) sim signoff/hemistep.toml $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)-$(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic netlist layout
+signoff: logic netlist layout routed
 	@for config in $(SETUPS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff
 
 # Runs outside CI, recorded in doc/runs.rst
-mismatch: logic netlist layout
+mismatch: logic netlist layout routed
 	$(SIGNOFF) sim sweeps/mismatch.toml channel --corner tt --samples 8 --out $(BUILD)/mismatch
 
 # Two stop groups at a time keep one ngspice run a core. The groups are collected even
 # when signoff sim fails, so that the collection names the groups that failed.
-sweep: logic layout
+sweep: logic layout routed
 	$(SIGNOFF) sim sweeps/sweep.toml sweep --corner tt -j 2 --out $(BUILD)/sweep; \
 	status=$$?; $(PYTHON) -m hemistep.sweep --collect $(BUILD)/sweep && exit $$status
 
-crossed: logic netlist layout
+crossed: logic netlist layout routed
 	$(SIGNOFF) sim sweeps/crossed.toml doubler sync clock_gate idle channel --out $(BUILD)/crossed
 
 clean:
