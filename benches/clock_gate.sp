@@ -1,6 +1,7 @@
 * hemistep clock_gate bench, EN toggled at 16 phases of the clock period
 
 .include ../cells/hs_clock_rx.spice
+.include $ROOT/build/logic/hs_logic_routed.spice
 
 * supplies, the receiver on its own source for the idle current
 Vvdd vdd 0 PWL(0 0 0.5n {vdd})
@@ -33,11 +34,10 @@ Xenbuf en en_src vdd vss sg13g2_buf_1
 
 Xdut clk en ckg rstb vdd_rx vss hs_clock_rx
 
-* loads, the channel's clock pins and the logic boundary
+* loads, the channel's clock pins and the routed logic's pins
 Cckg ckg vss 30f $ TSPC and flip-flop clock pins and wire, estimate
-Xckinv ckg_logic ckg vdd vss sg13g2_inv_1
-Xrstinv rstb_logic rstb vdd vss sg13g2_inv_1
 Crstb rstb vss 10f $ clear gates in the pulse former and wire, estimate
+Xpins ckg rstb vss vss vdd vss hs_logic_pins
 
 * Gear integration at reltol = 1e-4, because with trapezoidal integration (and with gear at
 * reltol = 1e-3) runs stopped on a time step too small at the CLK falling edge 158.5 ns in.

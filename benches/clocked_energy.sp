@@ -3,6 +3,7 @@
 .include ../cells/hs_clock_rx.spice
 .include ../cells/hs_pulse_former.spice
 .include ../cells/hs_sync.spice
+.include $ROOT/build/logic/hs_logic_routed.spice
 
 * supplies
 * Each block under test has its own zero-volt source off the main supply, so the kit cells
@@ -66,13 +67,10 @@ Vckg ckg ckg_load 0
 Xpf stop sen last rstb ckg_load y ta tb x r ain bin sclr busy vdd_pf 0 hs_pulse_former
 Xsy x ckg_load sclr y vdd_sy 0 hs_sync
 
-* loads: doubler inputs, the logic boundary as in the channel bench, and wire
+* loads: doubler inputs, the routed logic's pins as in the channel bench, and wire
 Cain ain 0 2f
 Cbin bin 0 2f
-Xbckg ckg_l ckg_load vdd 0 sg13g2_buf_1
-Xbrst rstb_l rstb vdd 0 sg13g2_buf_1
-Xby y_l y vdd 0 sg13g2_buf_1
-Xbbusy busy_l busy vdd 0 sg13g2_buf_1
+Xpins ckg_load rstb y busy vdd 0 hs_logic_pins
 Cx x 0 4f
 Cr r 0 4f
 Cy y 0 6f

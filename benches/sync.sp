@@ -1,6 +1,7 @@
 * hemistep sync bench, X stepped across the falling CKG edge
 
 .include ../cells/hs_sync.spice
+.include $ROOT/build/logic/hs_logic_routed.spice
 
 .param dx=0 xfall=20n
 
@@ -11,7 +12,7 @@ Vvss vss 0 0
 * clock, falling edge under test at 3.5 ns
 Vclk clk_src 0 PULSE(0 {vdd} 1n 50p 50p 2.45n 5n)
 Xckbuf ckg clk_src vdd vss sg13g2_buf_4
-Cckg ckg vss 25f $ wire and the other CKG pins, estimate
+Cckg ckg vss 25f $ the channel's other CKG pins and wire, estimate
 
 * clear until 2 ns
 Vclr clr_src 0 PWL(0 0 0.5n {vdd} 2n {vdd} 2.05n 0)
@@ -23,8 +24,8 @@ Xxbuf x x_src vdd vss sg13g2_buf_1
 
 Xdut x ckg clr y vdd vss hs_sync
 
-* loads on Y, the logic inverter and the residue XOR
-Xyinv yb y vdd vss sg13g2_inv_1
+* loads on CKG and Y, the routed logic's pins and the residue XOR
+Xpins ckg vss y vss vdd vss hs_logic_pins
 Xyxor r y x vdd vss sg13g2_xor2_1
 Cx x vss 3f $ wire, estimate
 Cy y vss 5f $ wire, estimate

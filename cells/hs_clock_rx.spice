@@ -15,9 +15,9 @@ XM2 ckgb enl VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XM3 ckgb CLK n1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ CLK next to the output, enl is settled first
 XM4 n1 enl VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
-* CKG driver, about 16 fF of clock pins
-XM5 CKG ckgb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 90 ps edges (10 to 90 %) at ss_hot, set by ckgb
-XM6 CKG ckgb VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* CKG driver, about 30 fF: the channel's clock pins and the routed logic's CKG pin and wire
+XM5 CKG ckgb VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ 136 ps edges (10 to 90 %) at ss_hot, where 2/4 um gave 113 ps for 13 fJ a period more
+XM6 CKG ckgb VDD VDD sg13_lv_pmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
 * reset release on the first CKG rising edge, cleared at once by enl falling
 XM7 enlb enl VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u

@@ -8,7 +8,7 @@ create_clock -name ckg -period 5.0 [get_ports {in[0]}]
 # Both come from flip-flops of the channel on CKG, so their delays count from the
 # rising CKG edge at our pin. The channel bench holds its measured delays to these.
 set_input_delay -clock ckg -max 0.6 [get_ports {in[1] in[2]}]
-set_input_delay -clock ckg -min 0.05 [get_ports {in[1] in[2]}]
+set_input_delay -clock ckg -min 0.03 [get_ports {in[1] in[2]}]
 
 # BUSY is TA or TB of the doublers and asynchronous to CKG. One flip-flop samples it
 # and its output is used half a period later.
