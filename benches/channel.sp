@@ -1,7 +1,7 @@
 * hemistep channel bench, one run of the channel command bench
 * The run deck written by hemistep.channel adds the models, the cells, the EN and avalanche
-* sources (ven, vgate) and the parameter tstop, and fills in $TSTOP and the folder that wrdata
-* writes to.
+* sources (ven, vgate) and the parameter tstop, and fills in the run's length and the folder
+* that wrdata writes to.
 .include ../cells/hs_channel.spice
 .include spad.spice
 .include $ROOT/build/logic/hs_logic_routed.spice

@@ -1,7 +1,7 @@
 * hemistep logic power bench, one logic run of the channel command bench
 * The run deck written by hemistep.channel adds the models, the cells, the logic's netlist and
 * the sources ckg, rstb, y and busy, which replay one channel run at the logic's pins, and fills
-* in $TSTOP and the folder that wrdata writes to.
+* in the run's length and the folder that wrdata writes to.
 
 * supplies, vddl measured
 Vddl vddl 0 PWL(0 0 1n {vdd})

@@ -23,8 +23,8 @@ export LIB_FILES      = $(TYP_LIB_FILES)
 export ABC_CLOCK_PERIOD_IN_PS = 5000
 
 # Floorplan
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.6
+export CORE_UTILIZATION = 70
+export PLACE_DENSITY    = 0.85
 export MAKE_TRACKS      = $(FLOW_CONFIG_DIR)/make_tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_CONFIG_DIR)/fastroute.tcl
 
@@ -32,7 +32,7 @@ export FASTROUTE_TCL    = $(FLOW_CONFIG_DIR)/fastroute.tcl
 export DONT_BUFFER_PORTS = 1
 
 # Timing repair
-export HOLD_SLACK_MARGIN  = 0.1
+export HOLD_SLACK_MARGIN  = 0.03
 export SETUP_SLACK_MARGIN = 0.1
 
 # Clock tree

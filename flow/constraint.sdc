@@ -4,6 +4,10 @@ current_design hs_logic
 
 create_clock -name ckg -period 5.0 [get_ports {in[0]}]
 
+# The flow repairs against the derate that sign-off times with.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
 # Y and RSTB
 # Both come from flip-flops of the channel on CKG, so their delays count from the
 # rising CKG edge at our pin. The channel bench holds its measured delays to these.

@@ -322,7 +322,7 @@ def figures(runs, folders, seconds, vdd, logic_seconds=None):
     delays = [port_delays(table, vdd) for table in tables]
     if with_logic:
         for result, table, place in zip(results, tables, folders):
-            add_logic(result, logic_power.read_table(place / "logic.txt"), table, vdd)
+            add_logic(result, logic_power.read_table(place / "logic.txt", table), table, vdd)
 
     # each stop
     lines = []

@@ -68,19 +68,40 @@ def replay(name, times, values, tolerance=TOLERANCE):
     return "\n".join(lines)
 
 
+def replay_start(channel):
+    """Moment two periods before EN first rises, where a logic run starts.
+
+    The logic is held in reset until RSTB rises a period after EN, so nothing before that moment
+    bears on its state or on the energy window.
+    """
+    times, enable = channel["time"], channel["v(en)"]
+    rises = rising(times, enable, enable.max() / 2)
+    if not len(rises):
+        raise ValueError("EN never rises in the channel run")
+    return max(float(times[0]), float(rises[0]) - 2 * PERIOD)
+
+
 def deck(channel, folder, header, cells, netlist=NETLIST):
-    """Run deck of one logic run over the span of one channel run's table."""
-    end = float(channel["time"][-1])
-    body = DECK.read_text().replace("$RUN", str(folder)).replace("$TSTOP", f"{end:.6g}")
-    lines = [f"* hemistep logic on transistors, {Path(folder).name}", f".include {header}",
-             f".include {cells}", f".include {netlist}"]
-    lines += [replay(name, channel["time"], channel[column]) for name, column in REPLAYED.items()]
+    """Run deck of one logic run over one channel run's table, from replay_start on, time shifted to 0."""
+    start = replay_start(channel)
+    times = channel["time"]
+    kept = times > start
+    moments = np.concatenate(([start], times[kept])) - start
+    body = DECK.read_text().replace("$RUN", str(folder)).replace("$TSTOP", f"{moments[-1]:.6g}")
+    lines = [f"* hemistep logic on transistors, {Path(folder).name}, from {start:.6g} s of the channel run",
+             f".include {header}", f".include {cells}", f".include {netlist}"]
+    for name, column in REPLAYED.items():
+        values = np.concatenate(([np.interp(start, times, channel[column])], channel[column][kept]))
+        lines.append(replay(name, moments, values))
     return "\n".join(lines) + "\n" + body.split("\n", 1)[1] + "\n.end\n"
 
 
-def read_table(path):
-    """Columns of a logic run's wrdata file, by name."""
-    return read_wrdata(path, COLUMNS)
+def read_table(path, channel=None):
+    """Columns of a logic run's wrdata file, by name, on the channel run's time when it is given."""
+    table = read_wrdata(path, COLUMNS)
+    if channel is not None:
+        table["time"] = table["time"] + replay_start(channel)
+    return table
 
 
 def energy(times, current, start, end, vdd):

@@ -28,7 +28,7 @@ def replay(record, netlist, header, init, out, vdd):
     problem = channel.outcome(out, "logic.log", process.wait())
     if problem:
         raise RuntimeError(problem)
-    return channel.add_logic(result, logic_power.read_table(out / "logic.txt"), table, vdd)
+    return channel.add_logic(result, logic_power.read_table(out / "logic.txt", table), table, vdd)
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ import pytest
 from hemistep.channel import (COLUMNS, Plan, add_logic, crossings, energy_lines, figures, judge, phases, plan,
                               port_delays, pwl, read_table, simulate)
 from hemistep.cycle import PERIOD, code_of
-from hemistep.logic_power import COLUMNS as LOGIC_COLUMNS
+from hemistep.logic_power import COLUMNS as LOGIC_COLUMNS, replay_start
 
 VDD = 1.2
 
@@ -18,8 +18,8 @@ def synthetic(stop, counts, code, done_delay=5e-12, energy_current=-1e-3):
     table["time"] = times
     table["v(clk)"] = np.where((times - 1e-9) % PERIOD < PERIOD / 2, VDD, 0.0)
     table["v(ckg)"] = table["v(clk)"].copy()
-    table["v(en)"][:] = VDD
-    table["v(rstb)"] = np.where(times > 6.15e-9, VDD, 0.0)
+    table["v(en)"] = np.where(times > 11.3e-9, VDD, 0.0)
+    table["v(rstb)"] = np.where(times > 16.15e-9, VDD, 0.0)
     table["v(stop)"] = np.where((times > stop) & (times < stop + 3e-9), VDD, 0.0)
     moment = stop + PERIOD
     for count in counts:
@@ -275,7 +275,9 @@ def fake_runs(tmp_path, monkeypatch):
         table, done = synthetic(plan(index, phase).stop + 0.15e-9, counts, code_of(counts))
         table = {name: values[::10] for name, values in table.items()}
         write_columns(tables / f"stop{index}_channel.txt", table, COLUMNS)
-        write_columns(tables / f"stop{index}_logic.txt", logic_table(table, done, code_of(counts)), LOGIC_COLUMNS)
+        logic = logic_table(table, done, code_of(counts))
+        logic["time"] = logic["time"] - replay_start(table)
+        write_columns(tables / f"stop{index}_logic.txt", logic, LOGIC_COLUMNS)
     monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
     monkeypatch.setenv("FAKE_TABLES", str(tables))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))

@@ -5,7 +5,7 @@ import pytest
 
 from hemistep import logic_power
 from hemistep.logic_power import (COLUMNS, REPLAYED, armed_window, corners, deck, energy, netlist_ready, read_table,
-                                  replay)
+                                  replay, replay_start)
 
 
 def test_corners_of_a_trapezoid():
@@ -49,12 +49,37 @@ def test_replay_reads_back():
     assert points[-1] == pytest.approx(4e-9)
 
 
-def channel_like(end=20e-9):
+def channel_like(end=20e-9, enable=5e-9):
     times = np.linspace(0, end, 2001)
-    table = {"time": times}
+    table = {"time": times, "v(en)": np.where(times > enable, 1.2, 0.0)}
     for column in REPLAYED.values():
         table[column] = np.where(times > 5e-9, 1.2, 0.0)
     return table
+
+
+def test_replay_starts_two_periods_before_enable(tmp_path):
+    table = channel_like(end=60e-9, enable=30.02e-9)
+    assert replay_start(table) == pytest.approx(20.02e-9, abs=0.02e-9)
+    text = deck(table, tmp_path, "/header.spice", "/cells.spice", tmp_path / "logic.spice")
+    stop = re.search(r"(?m)^\.tran 20p (\S+) 0 50p uic$", text)
+    assert float(stop[1]) == pytest.approx(40e-9 - 0.02e-9, abs=0.02e-9)
+    first = re.search(r"(?m)^Vckg ckg 0 PWL\(\n\+ (\S+) (\S+)", text)
+    assert float(first[1]) == 0.0 and float(first[2]) == pytest.approx(1.2)
+
+    # the logic run's times come back on the channel's
+    path = tmp_path / "logic.txt"
+    times = np.linspace(0, 40e-9, 11)
+    rows = np.column_stack([times] + [np.zeros_like(times)] * (len(COLUMNS) - 1))
+    path.write_text(" ".join(COLUMNS) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows))
+    assert read_table(path, table)["time"][0] == pytest.approx(20.02e-9, abs=0.02e-9)
+    assert read_table(path)["time"][0] == 0.0
+
+    # an enable that starts the run early leaves the start at its beginning, and none fails
+    assert replay_start(channel_like(enable=5e-9)) == 0.0
+    quiet = channel_like()
+    quiet["v(en)"][:] = 0.0
+    with pytest.raises(ValueError, match="EN never rises"):
+        replay_start(quiet)
 
 
 def test_deck_holds_every_source_and_no_placeholder(tmp_path):

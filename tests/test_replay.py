@@ -5,7 +5,7 @@ import pytest
 
 from hemistep.channel import COLUMNS, phases, plan
 from hemistep.cycle import PERIOD, code_of
-from hemistep.logic_power import COLUMNS as LOGIC_COLUMNS
+from hemistep.logic_power import COLUMNS as LOGIC_COLUMNS, replay_start
 from hemistep.replay import main, replay
 
 from test_channel import FAKE_NGSPICE, logic_table, synthetic, write_columns
@@ -28,7 +28,9 @@ def record(tmp_path, monkeypatch):
     table["i(vdda)"][table["time"] > done] = -0.25e-3
     table = {name: values[::5] for name, values in table.items()}
     write_columns(folder / "channel.txt", table, COLUMNS)
-    write_columns(tables / "stop0_logic.txt", logic_table(table, done, code_of(counts), delay=0.6e-9), LOGIC_COLUMNS)
+    logic = logic_table(table, done, code_of(counts), delay=0.6e-9)
+    logic["time"] = logic["time"] - replay_start(table)
+    write_columns(tables / "stop0_logic.txt", logic, LOGIC_COLUMNS)
 
     for name in ("header.spice", "netlist.spice", "init"):
         (tmp_path / name).write_text("* stand-in\n")
