@@ -861,3 +861,67 @@ Note that the previous cell already read less than the 8.72 ns given under Line 
 cells after extraction, because its second layout had less wiring than the first. The energy per
 ns of residue rose by 0.6 % at tt, while the fixed energy fell by 0.036 pJ a doubling. On the new
 line the gain sigma over mean also reads 0.292 % at tt and 0.203 % at ff_cold.
+
+Energy counted to re-arming
+---------------------------
+
+The energy row now runs from the stop until SEN rises again after DONE, when the channel is armed
+for the next stop. On stop 1 of the CI run of commit f0c5255, read period by period, the logic drew
+2.08 pJ and the channel 0.19 pJ between the logic's DONE and that SEN edge, which the window that
+ended at DONE left out. Two charges were also counted twice. The replay drove the logic's CKG from a
+kit buffer on the logic's supply, while the channel bench's own buffer on that net sat on the
+channel's supply (about 0.4 pJ a conversion), and SEN and LAST were driven from the channel's
+supply in the channel run as well as by the logic's output cells in the replay.
+
+The channel bench now loads CKG, RSTB, Y and BUSY with ``hs_logic_pins``, the routed logic's input
+cells and port wiring, on a supply that is not measured, and the d_cosim bridges read those nets
+directly. The replay drives the logic's pins with the channel's own waveforms, so the charge of
+the pins and their wiring is counted once, in the channel. SEN and LAST reach the channel through
+buffers off the measured supply, and in the replay they drive the pulse former's nand2 inputs. The
+logic's cells raise SEN about 0.6 ns after d_cosim does, so both energies end when the later of
+the two SENs rises. A replay now starts two periods before EN rises, because the logic is held in
+reset until then.
+
+CKG driver for the routed load
+------------------------------
+
+With the routed logic's 18 fF on CKG the clocked_energy bench reads 30 fF in all, against the 16 fF
+that the 1.2/2.4 um driver was sized for, and CKG rose in 165 ps at ss_hot. The ``signoff sim``
+runs of clocked_energy below show the trade between edge and energy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver, NMOS/PMOS (um)
+     - Gate NMOS/PMOS (um)
+     - Rise at tt (ps)
+     - Rise at ss_hot (ps)
+     - Receiver armed at tt (fJ a period)
+   * - 1.2/2.4
+     - 1.2/1.0
+     - 112
+     - 165
+     - 68.6
+   * - 2.0/4.0
+     - 1.7/1.4
+     - 77
+     - 113
+     - 81.8
+   * - 1.6/3.2 (kept)
+     - 1.2/1.0
+     - 92
+     - 136
+     - 73.6
+
+The larger driver costs 13 fJ a period, about 0.45 pJ a conversion, in its own gate charge. The kept
+one costs 5 fJ, and the clock_gate and sync rows hold at every corner with it.
+
+Idle current of the logic settled
+---------------------------------
+
+After a supply ramp the floating nodes inside the logic's stacks settle through leakage. A run of
+the synthesized logic alone in reset at ff, 1.32 V, 105 C read 1.732 uA at 60 ns and 1.7045 uA from
+0.5 us on, so the idle bench's 60 ns run read the logic 1.6 % high. The logic's supply in the idle
+bench is now up from the operating point on, with the channel's outputs at 0 V, so the logic starts
+in reset at its settled leakage while the channel ramps. The bench also takes the current over the
+20 ns before its window and prints the change between the two.

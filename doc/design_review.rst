@@ -4,8 +4,9 @@ Design review
 The architecture was reviewed against the requirements alone before any design work. Concrete
 cases were worked through it step by step, and only faults that a case could show were kept. A
 second reading added five cases (S1 to S5), and the revision that put the logic on transistors was
-read again against the measured figures (R1 to R5). Where the covering part is not built yet, the
-row says so and ``signoff/pending`` holds it.
+read again against the measured figures (R1 to R5). The revision that routed the logic and counts
+the energy until the channel is armed again was read the same way (E1 to E4). Where the covering
+part is not built yet, the row says so and ``signoff/pending`` holds it.
 
 .. list-table::
    :header-rows: 1
@@ -110,10 +111,10 @@ row says so and ``signoff/pending`` holds it.
      - The logic runs in d_cosim and draws nothing from the simulated supply, so a channel at 45 pJ
        reads 37 pJ and passes.
      - moderate
-     - The logic is synthesized onto the kit's cells and run on transistors over each stop's
-       conversion at tt, fed by that run's CKG, RSTB, Y and BUSY, and its energy is added to
-       ``channel.energy_pj``. The idle bench carries the same netlist in reset.
-     - channel bench, ``energy_pj`` and ``energy_logic_synthesized_pj``; idle bench, ``idd_ua``
+     - The logic, placed and routed on the kit's cells, runs on transistors with its wiring over
+       each stop's conversion at tt, fed by that run's CKG, RSTB, Y and BUSY, and its energy is
+       added to ``channel.energy_pj``. The idle bench carries the same netlist in reset.
+     - channel bench, ``energy_pj`` and ``energy_logic_pj``; idle bench, ``idd_ua``
    * - S3
      - A 5 ns disable while B's front is deep in its line leaves TB high. The re-enable releases the
        clears, TB falls, and X toggles with no stop.
@@ -167,7 +168,7 @@ row says so and ``signoff/pending`` holds it.
      - moderate
      - Budgets of 2.5 uA for the logic on its synthesized netlist and 2.0 uA for the analog blocks
        with STOP gated, 4.5 uA in all.
-     - idle bench with the synthesized logic on transistors (``idd_ua``, ``idd_logic_ua``)
+     - idle bench with the routed logic on transistors (``idd_ua``, ``idd_logic_ua``)
    * - R5
      - A lost Y edge: the watchdog abandons the conversion with the period counter at 7, and every
        later conversion times out until EN is cycled.
@@ -175,3 +176,34 @@ row says so and ``signoff/pending`` holds it.
      - The period counter is cleared on every Y edge, on the timeout and whenever the logic is not
        converting.
      - logic bench cases with a lost Y edge followed by a good conversion
+   * - E1
+     - The logic's energy targets sat below what its kit cells cost. Each converting period clocks
+       the Y sampler and three counter flip-flops through an open gate (about 160 fJ), and each Y
+       edge loads about fifteen flip-flops, so stop 1 costs at least 13.4 pJ of logic before wiring.
+     - serious
+     - Budget lines taken from the cells' sums: 180 fJ a period, 0.9 pJ a Y edge, 0.4 pJ a period
+       from DONE to re-arming, 17.5 pJ routed, 37.5 pJ for the whole channel.
+     - channel bench at tt on the routed netlist, ``energy_logic_pj`` and ``energy_pj``
+   * - E2
+     - The routed CKG pin (about 18 fF with its wire) was in no bench, while the replay drove the
+       logic's clock from a buffer on the measured supply, and the channel's driver had been sized
+       for 16 fF.
+     - serious
+     - The routed netlist's input cells and port wiring (``hs_logic_pins``) load CKG, RSTB, Y and
+       BUSY in the channel, clocked_energy, sync and clock_gate benches. The replay drives the
+       logic's pins with the channel's own waveforms, and the CKG driver is 1.6/3.2 um.
+     - ``clock_gate_pulse`` and ``sync_settle`` at every corner, channel ``energy_pj``
+   * - E3
+     - BUSY is TA or TB and falls at any phase of the period, so an input delay from CKG is no
+       bound on it.
+     - moderate
+     - BUSY is a false path in the flow's constraints. One flip-flop samples it and its output is
+       used half a period later, only while waiting to arm.
+     - flow bench ``setup_slack_ns``, channel run 1 (a disable while B's front is in its line)
+   * - E4
+     - Counting the energy to re-arming and on the routed netlist takes a met row past its limit.
+     - moderate
+     - The cuts were measured on replays with the new window first. A row still missed after three
+       recorded attempts goes into ``signoff/pending`` with its best figure.
+     - channel bench ``energy_pj`` at tt, ``doc/design_notes.rst`` (Energy to re-arming on the routed
+       logic)
