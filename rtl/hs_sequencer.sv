@@ -3,8 +3,8 @@
 // The sequencer arms the channel with SEN, follows the nine edges of Y that make one
 // conversion and steers the code register. Only one Y flip-flop runs on every CKG edge.
 // A Gray-coded period counter runs behind a clock gate that is open while converting and
-// for one period after, and the edge count behind one that opens on each Y edge and on a
-// timeout, and while resting or waiting. The state and outputs, and the code register,
+// at the edge that starts a conversion, and the edge count behind one that opens on each
+// Y edge and on a timeout, and while resting or waiting. The state and outputs, and the code register,
 // sit behind gates on that event clock that open only at the edges that can change them.
 
 module hs_sequencer (
@@ -67,7 +67,7 @@ module hs_sequencer (
   // Clock gates
   hs_clock_gate convert_gate (
       .clk   (ckg),
-      .enable(state[1]),
+      .enable(state[0] && (state[1] || y_edge)),
       .gated (convert_clk)
   );
 
@@ -126,8 +126,8 @@ module hs_sequencer (
   endfunction
 
   // Period counter
-  // A timeout holds the count at 7 until the channel rests, so that it does not reach
-  // zero while ended is still high.
+  // A timeout holds the count at 7 until the first edge of the next conversion clears
+  // it, so that it does not reach zero while ended is still high.
   always_ff @(posedge convert_clk or negedge rst_n) begin
     if (!rst_n)
       elapsed <= 3'd0;
