@@ -4,8 +4,9 @@
 // conversion and steers the code register. Only one Y flip-flop runs on every CKG edge.
 // A Gray-coded period counter runs behind a clock gate that is open while converting and
 // at the edge that starts a conversion, and the edge count behind one that opens on each
-// Y edge and on a timeout, and while resting or waiting. The state and outputs, and the code register,
-// sit behind gates on that event clock that open only at the edges that can change them.
+// Y edge and on a timeout, and while resting or waiting. The state and outputs, and the
+// code register, sit behind gates on that event clock that open only at the edges that
+// can change them.
 
 module hs_sequencer (
     input  logic       ckg,
@@ -31,7 +32,9 @@ module hs_sequencer (
     REST    = 2'b10
   } state_t;
 
-  localparam logic [2:0] GRAY_7 = 3'b100;
+  localparam logic [2:0] GRAY_0 = 3'b000;
+  localparam logic [2:0] GRAY_1 = 3'b001;
+  localparam logic [2:0] GRAY_6 = 3'b101;
 
   state_t     state;
   logic       y_fall;
@@ -39,7 +42,6 @@ module hs_sequencer (
   logic       y_edge;
   logic       busy_fall;
   logic [2:0] edges;
-  logic       ended;
   logic [2:0] elapsed;
   logic [2:0] isolated;
   logic       converting;
@@ -62,7 +64,7 @@ module hs_sequencer (
 
   assign y_edge     = y_fall ^ y_last;
   assign converting = state == CONVERT;
-  assign timeout    = converting && elapsed == GRAY_7;
+  assign timeout    = converting && elapsed == GRAY_0;
 
   // Clock gates
   hs_clock_gate convert_gate (
@@ -93,26 +95,27 @@ module hs_sequencer (
       .gated (count_clk)
   );
 
-  // Once converting, the state and outputs only move on a timeout and on the second,
-  // seventh and ninth edges.
-  assign status_change = !converting || timeout || edges == 3'd0 || edges == 3'd1 || edges == 3'd6;
+  // Once converting, the state and outputs only move on a timeout and on the seventh
+  // and ninth edges.
+  assign status_change = !converting || timeout || edges == GRAY_0 || edges == GRAY_6;
 
   // The count N reaches the adder and RAW only in a period with a Y edge, so they do
   // not switch on every period of a cycle, and it is zero in the others.
   assign isolated    = elapsed & {3{y_edge}};
-  assign count       = y_edge ? binary(isolated) + 3'd1 : 3'd0;
+  assign count       = binary(isolated);
   assign sen         = state[0];
-  assign count_clear = edges == 3'd1;
-  assign count_down  = !edges[0];
+  assign count_clear = edges == GRAY_1;
+  assign count_down  = ~^edges;
 
   // BUSY sampler
   // BUSY is only read in WAIT, and the status gate is open there and in the period
-  // before, so the falling edge of the gated clock samples it in time.
+  // before, so the falling edge of the gated clock samples it in time. It is masked
+  // while armed and converting, when it toggles with every doubling.
   always_ff @(negedge status_clk or negedge rst_n) begin
     if (!rst_n)
       busy_fall <= 1'b1;
     else
-      busy_fall <= busy;
+      busy_fall <= busy && !state[0];
   end
 
   function automatic logic [2:0] binary(input logic [2:0] gray);
@@ -126,20 +129,24 @@ module hs_sequencer (
   endfunction
 
   // Period counter
-  // A timeout holds the count at 7 until the first edge of the next conversion clears
-  // it, so that it does not reach zero while ended is still high.
+  // The count holds N in Gray code, so it restarts at 1 on each Y edge and a timeout
+  // finds it at 0 (8 periods). It is held there until the first edge of the next
+  // conversion, which keeps RAW_VALID low.
   always_ff @(posedge convert_clk or negedge rst_n) begin
     if (!rst_n)
       elapsed <= 3'd0;
     else if (!timeout)
-      elapsed <= converting && !y_edge ? gray_step(elapsed) : 3'd0;
+      elapsed <= y_edge ? GRAY_1 : gray_step(elapsed);
   end
 
   // RAW_VALID
-  // The count is zero for exactly the period after each Y edge, and ended marks the
-  // edges that close a cycle. A count that falls to zero only clears bits and one that
-  // leaves zero sets one bit, so the decode cannot glitch.
-  assign raw_valid = ended && elapsed == 3'd0;
+  // The count is 1 for exactly the period after each Y edge, and the edge count is
+  // other than 1 from the second edge until the rest after the ninth. Every input of
+  // the decode moves one way at a clock edge (a count reset to 1 only makes its
+  // literals true, and the Gray edge count changes one bit a step), so it cannot
+  // glitch. The edge count is set to 1 while resting and waiting rather than on the
+  // arming edge, so it is steady while state[1] rises.
+  assign raw_valid = state[1] && edges != GRAY_1 && elapsed == GRAY_1;
 
   // Edge count
   // The event gate opens at every rising edge that finds a Y edge, because y_edge is
@@ -152,12 +159,12 @@ module hs_sequencer (
       y_last <= 1'b0;
     end else begin
       y_last <= y_fall;
-      // The count of edges seen runs from 1 to 8 in three bits, so the ninth edge
-      // finds it at 0.
-      if (state == ARMED)
-        edges <= 3'd1;
-      else if (converting && !timeout)
-        edges <= edges + 3'd1;
+      // The count of edges seen runs from 1 to 8 in Gray code, so the ninth edge finds
+      // it at 0 and leaves it there until the channel rests.
+      if (!state[0])
+        edges <= GRAY_1;
+      else if (converting && !timeout && edges != GRAY_0)
+        edges <= gray_step(edges);
     end
   end
 
@@ -167,9 +174,7 @@ module hs_sequencer (
       state <= WAIT;
       last  <= 1'b0;
       done  <= 1'b0;
-      ended <= 1'b0;
     end else begin
-      ended <= converting && !timeout;
       case (state)
         WAIT: begin
           if (!busy_fall)
@@ -188,9 +193,9 @@ module hs_sequencer (
             last  <= 1'b0;
             state <= REST;
           end else begin
-            if (edges == 3'd6)
+            if (edges == GRAY_6)
               last <= 1'b1;
-            if (edges == 3'd0) begin
+            if (edges == GRAY_0) begin
               done  <= 1'b1;
               last  <= 1'b0;
               state <= REST;

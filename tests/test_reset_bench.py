@@ -89,9 +89,9 @@ def test_register_without_reset_is_seen(tmp_path):
     shutil.copytree(bench.RTL, rtl)
     path = rtl / "hs_sequencer.sv"
     text = path.read_text()
-    reset = "      last  <= 1'b0;\n      done  <= 1'b0;\n      ended <= 1'b0;\n"
+    reset = "      last  <= 1'b0;\n      done  <= 1'b0;\n"
     assert text.count(reset) == 1
-    path.write_text(text.replace(reset, "      last  <= 1'b0;\n      ended <= 1'b0;\n"))
+    path.write_text(text.replace(reset, "      last  <= 1'b0;\n"))
     _, unknown = bench.run(tmp_path / "run", rtl)
     assert len(unknown) > 0
     assert list(unknown) == ["DONE"]
