@@ -22,9 +22,15 @@ export LIB_FILES      = $(TYP_LIB_FILES)
 # The platform reads no period from an SDC variable.
 export ABC_CLOCK_PERIOD_IN_PS = 5000
 
+# Every cell toggles on the supply, and the slack is large, so synthesis maps for area.
+export ABC_AREA = 1
+
 # Floorplan
-export CORE_UTILIZATION = 70
+export CORE_UTILIZATION = 60
 export PLACE_DENSITY    = 0.85
+
+# Timing-driven placement buffers nets that the slack never needed.
+export GPL_TIMING_DRIVEN = 0
 export MAKE_TRACKS      = $(FLOW_CONFIG_DIR)/make_tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_CONFIG_DIR)/fastroute.tcl
 

@@ -7,7 +7,8 @@
 // the shifted code and no carry moves.
 
 module hs_counter (
-    input  logic       clk,
+    input  logic       code_clk,
+    input  logic       raw_clk,
     input  logic       rst_n,
     input  logic       clear,
     input  logic       down,
@@ -16,6 +17,8 @@ module hs_counter (
     output logic [7:0] code
 );
 
+  logic [4:0] high;
+  logic [2:0] lower;
   logic [7:0] base;
   logic [3:0] low;
   logic       carry;
@@ -42,14 +45,24 @@ module hs_counter (
   assign flip = ({5{carry}} & ones) | ({5{borrow}} & zeros);
   assign next = {base[7:3] ^ flip, low[2:0]};
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Upper five bits on one gate, RAW and the low three bits on the other
+  always_ff @(posedge code_clk or negedge rst_n) begin
+    if (!rst_n)
+      high <= 5'd0;
+    else
+      high <= next[7:3];
+  end
+
+  always_ff @(posedge raw_clk or negedge rst_n) begin
     if (!rst_n) begin
-      raw  <= 3'd0;
-      code <= 8'd0;
+      raw   <= 3'd0;
+      lower <= 3'd0;
     end else begin
-      raw  <= count;
-      code <= next;
+      raw   <= count;
+      lower <= next[2:0];
     end
   end
+
+  assign code = {high, lower};
 
 endmodule

@@ -13,7 +13,8 @@ module hs_logic (
   logic       raw_valid;
   logic [2:0] raw;
   logic [7:0] code;
-  logic       count_clk;
+  logic       code_clk;
+  logic       raw_clk;
   logic       count_clear;
   logic       count_down;
   logic [2:0] count;
@@ -28,14 +29,16 @@ module hs_logic (
       .last       (last),
       .done       (done),
       .raw_valid  (raw_valid),
-      .count_clk  (count_clk),
+      .code_clk   (code_clk),
+      .raw_clk    (raw_clk),
       .count_clear(count_clear),
       .count_down (count_down),
       .count      (count)
   );
 
   hs_counter counter (
-      .clk    (count_clk),
+      .code_clk(code_clk),
+      .raw_clk (raw_clk),
       .rst_n  (in[1]),
       .clear  (count_clear),
       .down   (count_down),

@@ -16,7 +16,8 @@ module hs_sequencer (
     output logic       last,
     output logic       done,
     output logic       raw_valid,
-    output logic       count_clk,
+    output logic       code_clk,
+    output logic       raw_clk,
     output logic       count_clear,
     output logic       count_down,
     output logic [2:0] count
@@ -87,10 +88,19 @@ module hs_sequencer (
       .gated (status_clk)
   );
 
-  hs_clock_gate count_gate (
+  // The code register and RAW take two gates with one enable, because their ten flip-flops
+  // on one gated net would pass the cells' fanout limit of 8 and bring a clock tree, whose
+  // delay then needs hold cells on the period counter.
+  hs_clock_gate code_gate (
       .clk   (event_clk),
       .enable(y_edge && converting && !timeout),
-      .gated (count_clk)
+      .gated (code_clk)
+  );
+
+  hs_clock_gate raw_gate (
+      .clk   (event_clk),
+      .enable(y_edge && converting && !timeout),
+      .gated (raw_clk)
   );
 
   // Once converting, the state and outputs only move on a timeout and on the second,
