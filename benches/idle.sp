@@ -5,8 +5,7 @@
 
 * supplies
 * The logic's supply is up from the operating point on, with the channel's outputs at 0 V, so the
-* logic starts in reset at its settled leakage. Its floating stack nodes take about 0.5 us to settle
-* after a supply ramp, ten times the length of the run.
+* logic starts in reset at its settled leakage while the channel ramps.
 Vdda vdda 0 PWL(0 0 1n {vdd})
 Vddl vddl 0 {vdd}
 Vddb vddb 0 PWL(0 0 1n {vdd})
@@ -45,14 +44,15 @@ Xld13 ld13 code7 vddb 0 sg13g2_inv_1
 .ic v(xdut.xrx.xen.a)={vdd/2} v(xdut.xrx.xen.b)={vdd/2} v(xdut.xrx.xen.qb)={vdd/2}
 .ic v(xdut.xrx.xrst.a)={vdd/2} v(xdut.xrx.xrst.b)={vdd/2} v(xdut.xrx.xrst.qb)={vdd/2}
 
-* The currents are averaged over the last 20 ns, which hold four clock periods and one stop, and
-* over the 20 ns before, and the two totals must agree to show that the current had settled.
+* The lines' power-up fronts pulse BUSY until about 30 ns at ff and 105 C, which disturbs the
+* logic's leakage. The currents are therefore averaged over 60 to 80 ns and 40 to 60 ns, each
+* four clock periods and one stop, and the two totals must agree to show that they had settled.
 .save i(vdda) i(vddl)
-.tran 20p 60n 0 20p
-.meas tran channel_avg avg i(vdda) from=40n to=60n
-.meas tran logic_avg avg i(vddl) from=40n to=60n
-.meas tran channel_early avg i(vdda) from=20n to=40n
-.meas tran logic_early avg i(vddl) from=20n to=40n
+.tran 20p 80n 0 20p
+.meas tran channel_avg avg i(vdda) from=60n to=80n
+.meas tran logic_avg avg i(vddl) from=60n to=80n
+.meas tran channel_early avg i(vdda) from=40n to=60n
+.meas tran logic_early avg i(vddl) from=40n to=60n
 .meas tran idd_channel_ua param='-channel_avg*1e6'
 .meas tran idd_logic_ua param='-logic_avg*1e6'
 .meas tran idd_ua param='-(channel_avg+logic_avg)*1e6'
