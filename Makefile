@@ -10,14 +10,16 @@ CORNER ?= tt
 .PHONY: help all channel sim test pytest signoff mismatch sweep crossed clean
 
 help:
-	@echo "make all        build the logic and convert the four stops at tt"
+	@echo "make all        build the logic and convert the four stops at tt (make channel)"
 	@echo "make sim        one bench at one corner: make sim BENCH=doubler CORNER=ss_cold"
 	@echo "make test       pytest, then signoff run on each configuration in signoff/"
+	@echo "make pytest     the measurement scripts' tests alone"
+	@echo "make signoff    signoff run on each configuration in signoff/ alone"
 	@echo "make mismatch   the channel at tt on eight fixed-seed mismatch samples (not in CI)"
 	@echo "make sweep      the channel at tt over 32 stop times, one offset over all (not in CI)"
 	@echo "make crossed    each block's shortest bench at the crossed corners (not in CI)"
-	@echo "make logic      the logic's d_cosim library"
-	@echo "make netlist    the logic synthesized onto the kit's cells, as SPICE"
+	@echo "make logic      the logic's d_cosim library; make lint, Verilator's lint of the RTL"
+	@echo "make netlist    the logic synthesized by Yosys alone, as SPICE, for quick replays"
 	@echo "make layout     the delay line drawn in Magic, as GDS"
 	@echo "make flow       the logic placed and routed by ORFS; make routed, its netlist and wiring as SPICE"
 	@echo "make picture    doc/hs_delay_line.png, the left end of the drawn line"
@@ -30,22 +32,22 @@ include mk/flow.mk
 
 all: channel
 
-channel: logic netlist layout routed
+channel: logic layout routed
 	$(SIGNOFF) sim signoff/hemistep.toml channel --corner tt
 
-sim: logic netlist layout routed
+sim: logic layout routed
 	$(SIGNOFF) sim signoff/hemistep.toml $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)-$(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic netlist layout routed
+signoff: logic layout routed
 	@for config in $(SETUPS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff
 
 # Runs outside CI, recorded in doc/runs.rst
-mismatch: logic netlist layout routed
+mismatch: logic layout routed
 	$(SIGNOFF) sim sweeps/mismatch.toml channel --corner tt --samples 8 --out $(BUILD)/mismatch
 
 # Two stop groups at a time keep one ngspice run a core. The groups are collected even
@@ -54,7 +56,7 @@ sweep: logic layout routed
 	$(SIGNOFF) sim sweeps/sweep.toml sweep --corner tt -j 2 --out $(BUILD)/sweep; \
 	status=$$?; $(PYTHON) -m hemistep.sweep --collect $(BUILD)/sweep && exit $$status
 
-crossed: logic netlist layout routed
+crossed: logic layout routed
 	$(SIGNOFF) sim sweeps/crossed.toml doubler sync clock_gate idle channel --out $(BUILD)/crossed
 
 clean:
