@@ -919,9 +919,147 @@ one costs 5 fJ, and the clock_gate and sync rows hold at every corner with it.
 Idle current of the logic settled
 ---------------------------------
 
-After a supply ramp the floating nodes inside the logic's stacks settle through leakage. A run of
-the synthesized logic alone in reset at ff, 1.32 V, 105 C read 1.732 uA at 60 ns and 1.7045 uA from
-0.5 us on, so the idle bench's 60 ns run read the logic 1.6 % high. The logic's supply in the idle
+After a supply ramp the floating nodes inside the logic's stacks settle through leakage. A plain
+ngspice run of the synthesized logic alone in reset at ff, 1.32 V, 105 C read 1.732 uA at 60 ns and
+1.7045 uA from 0.5 us on, so a 60 ns run reads the logic 1.6 % high. The logic's supply in the idle
 bench is now up from the operating point on, with the channel's outputs at 0 V, so the logic starts
-in reset at its settled leakage while the channel ramps. The bench also takes the current over the
-20 ns before its window and prints the change between the two.
+in reset at its settled leakage while the channel ramps. A 100 ns run of the idle bench with its
+waveforms written out showed a second disturbance. The lines' power-up fronts pulse BUSY until about
+30 ns, and the channel drew 7.5 uA from 20 to 40 ns against 1.43 uA after. The logic read 2.46 uA
+over that window, 2.19 uA from 40 to 60 ns and 2.17 uA from 60 ns on. The bench now runs for 80 ns
+and takes its figure over 60 to 80 ns, with the change from the 20 ns before as a row of its own
+(0.47 % at ff_cold and 105 C in ``signoff sim`` on commit 7ddb53b).
+
+Routed logic
+------------
+
+``make flow`` runs the stock ORFS flow on the RTL and ``make routed`` converts its netlist to SPICE
+with each net's SPEF capacitance lumped to ground. The flow builds no clock tree on CKG and gives no
+branch an insertion delay, and a gated clock gets a tree only where its sinks pass the cells'
+fanout limit of 8. No port is buffered, because every port buffer toggles with its net. The flow
+bench times the routed netlist with its SPEF at the kit's slow and fast Liberty corners, one at a
+time, with a 5 % derate. These came up on the way:
+
+- ``make flow`` did nothing at first, because the folder ``flow/`` satisfied the target. The target
+  is phony now.
+- Synthesis merged CODE0 and RAW0, which are always equal, so one net drives two ports. The
+  converter joins them with a 0 V source, and accepts such an assignment only in the routed netlist.
+- The SPEF names pins of a mapped instance as ``*246:B``, so the reader splits off the pin before it
+  looks up the name.
+- An output delay written with ``-min`` and without ``-add_delay`` replaced the ``-max`` delay on the
+  falling edge, and SEN and LAST went unchecked for setup.
+- An empty ``-clk_nets`` builds a tree on every clock, CKG included, so the tree step is replaced by
+  a stub when no gated net needs one.
+- The detailed router writes an empty report when the design is clean, so the bench also reads the
+  router's last count of violations in its log.
+
+The first routed netlist of the logic as it then stood (163 cells, 535 fF of wiring) took 26.36 pJ
+over stop 1 of a channel run at tt, where its synthesized netlist took 20.00 pJ over the same
+record. A replay with each cell class on its own supply, and one without the wire capacitances,
+put 2.6 pJ in the wiring, 1.2 pJ in five hold cells and 1.8 pJ in buffers. The code register and
+RAW were ten flip-flops on one gated net, so the flow built a tree of three ``buf_4`` there, and
+the tree's delay brought hold cells onto the period counter, which toggles in every converting
+period. The code register now takes two gates with one enable, five and six flip-flops, and needs
+no tree. Synthesis maps for area and placement is not timing driven, since the slack is about
+0.7 ns at slow, and the stock step that clones clock inverters is left out. A denser floorplan with
+a grid of our own on Metal1 and Metal4 shrank the die from 97 to 61 um but left the wiring at
+403 fF and added two hold cells, so the platform's grid stayed.
+
+Energy to re-arming on the routed logic
+---------------------------------------
+
+Counted to re-arming on the routed netlist, the energy row (40 pJ at tt, worst of four stops) is
+missed. Four attempts were recorded, all on stop 1 at tt, with the logic's figure from the routed
+netlist and its wiring. The channel's figure of the first three is from the channel run of the
+first attempt, with the 1.2/2.4 um CKG driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cells
+     - Wiring (fF)
+     - Channel (pJ)
+     - Logic (pJ)
+     - Whole (pJ)
+   * - 1. first routed flow, 35 % utilization, tree on the code register's gate
+     - 163
+     - 535
+     - 19.46
+     - 26.36
+     - 45.82
+   * - 2. 70 % utilization, derate in the constraints, hold margin 0.03 ns, no cloned inverters
+     - 159
+     - 512
+     - 19.46
+     - 25.08
+     - 44.54
+   * - 3. two code gates and no tree, synthesis for area, no timing-driven placement
+     - 156
+     - 396
+     - 19.46
+     - 23.75
+     - 43.21
+   * - 4. the same with the logic reworked (below), 1.6/3.2 um CKG driver
+     - 152
+     - 408
+     - 19.65
+     - 22.12
+     - 41.77
+
+Attempt 1 is the ``signoff sim`` run of the channel at tt on commit 11e21f0. Attempts 2 and 3 are
+``hemistep.replay`` runs of that run's stop 1 on the routed netlists of commits 298b093 and
+b678a8e, and attempt 4 is the ``signoff sim`` run of the channel at tt on commit df500c4. The row stays open in
+``signoff/pending`` with the figure of attempt 4. The logic's part is 4.6 pJ over its 17.5 pJ
+budget, and at each Y edge its flip-flops and clock gates alone take about 0.88 pJ, so a logic
+that meets its budget must clock fewer registers at each edge.
+
+Logic energy at the Y edges, second pass
+----------------------------------------
+
+A replay of stop 1 at tt with each cell on its own supply, on the synthesized netlist, put 19.95
+pJ in the logic from the stop to re-arming, 208 fJ a converting period and 1.36 pJ over the two
+periods around each Y edge. Four changes took it to 18.27 pJ with the logic bench's pin trace
+unchanged. The period counter's gate now opens on the edge that starts a conversion instead of
+while resting. The edge count runs in Gray code and stays at 0 after the ninth edge until the
+channel rests, so RAW_VALID is decoded from the two counts and the ended register goes, along with
+the status gate's opening on the second edge. The period counter holds N itself, starting at 1.
+BUSY is masked while armed and converting. Each replay below is of stop 1 of the channel run at tt
+on commit 9bcc6c4, with the synthesized netlist of that attempt's RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Logic (pJ)
+     - Cells
+   * - logic as it stood
+     - 19.95
+     - 126
+   * - period counter's gate opened on the arming edge, not while resting
+     - 19.57
+     - 124
+   * - and the shifted code held off the adder outside a load
+     - 20.29
+     - 128
+   * - and the down step from Y's level in a flip-flop of its own
+     - 20.34
+     - 130
+   * - and the edge count in Gray code
+     - 20.08
+     - 131
+   * - and RAW_VALID decoded from the counts without the ended register, the shifted code not held
+     - 18.60
+     - 128
+   * - and the period counter holding N, without the down step's flip-flop
+     - 18.49
+     - 123
+   * - and BUSY masked while armed and converting (kept)
+     - 18.27
+     - 123
+
+Holding the shifted code off the adder between loads cost 0.7 pJ, because the adder then settles
+from zero and back at every edge. The down step taken from Y's level saved nothing against the
+parity of the edge count and cost a flip-flop. Differences under about 0.3 pJ between netlists are
+within what synthesis alone moves. ``binary(edges)[0]`` passed Verilator, but Icarus refuses a bit
+select on a function call, so the reset test did not compile. It is now the reduction ``~^edges``.
