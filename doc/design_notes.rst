@@ -914,7 +914,9 @@ runs of clocked_energy below show the trade between edge and energy:
      - 73.6
 
 The larger driver costs 13 fJ a period, about 0.45 pJ a conversion, in its own gate charge. The kept
-one costs 5 fJ, and the clock_gate and sync rows hold at every corner with it.
+one costs 5 fJ, and the clock_gate and sync rows hold at every corner with it. With the logic's pins
+on CKG and Y in the sync bench, whose CKG comes from a kit ``buf_4``, the first stage settled in
+1019 ps at ss_cold in the CI run of commit 9b86886, against 852 ps before, still inside its 2300 ps.
 
 Idle current of the logic settled
 ---------------------------------

@@ -17,59 +17,132 @@ of two pulse-width doublers, carried from 0.35 um CMOS at 3.3 V and 100 MHz to `
      hs_doubler A   hs_doubler B <─ B_IN = TA and not R           └─ RAW[2:0], RAW_VALID
 ```
 
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, -40 to 105 C |
+| CLK | input | 200 MHz reference, from a clock buffer |
+| EN | input | channel enable, asynchronous |
+| STOP | input | pulse from the SPAD front end, its rising edge is the event |
+| CODE[7:0] | output | fine code, valid while DONE is high |
+| DONE | output | high from the end of a conversion until the next accepted stop |
+| RAW[2:0] | output | N_i of the cycle just finished, valid while RAW_VALID is high |
+| RAW_VALID | output | one period high after each cycle |
+
+`hs_channel` holds the analog blocks. The logic, `rtl/hs_logic.sv`, is attached in the benches through
+ngspice's d_cosim, and exchanges CKG, RSTB, Y, BUSY, SEN and LAST with it. On the routed logic CODE
+and RAW settle after DONE and RAW_VALID rise, by up to 0.23 ns at slow and 0.10 ns at fast
+(flow bench of the CI run named under Results), so a readout takes them at the next rising CKG edge.
+
+## How a conversion works
+
+The accepted stop toggles X. Y follows X at the first rising clock edge at least half a period later,
+so the residue R = X xor Y lasts between half a period and one and a half periods. Doubler A stretches
+R to twice its width. Doubler B starts at the clock-aligned edge of Y and runs until A's pulse ends, so
+its output TB is twice the residue long and starts on a clock edge. The fall of TB toggles X again and
+starts the next cycle. The logic counts the clock periods N_i between edges of Y, and at each edge its
+code register takes 2 CODE + N_i in odd cycles and 2 CODE - N_i in even ones. After eight cycles
+
+    CODE = sum over i = 1..8 of (-1)^(i-1) N_i 2^(8-i)   (mod 256)
+
+For example, in the CI run named under Results a stop at 0.087 of the period gave N = 3, 3, 3, 4, 4,
+4, 3, 3 and CODE = 243 at tt. The ideal code falls by one for each LSB that the stop comes later in
+the period. The raw counts give the unwrapped value, and a conversion whose code disagrees with them
+is not counted as good.
+
+The logic raises LAST after the seventh edge of Y. The pulse former then holds A's input low from the
+first falling clock edge after the eighth edge, so the ninth residue is never doubled and X toggles
+exactly nine times. DONE rises one period after the ninth edge, SEN falls with it and returns the
+accept flip-flop and the synchronizer to rest, and SEN rises again two periods later once both
+doublers are idle. A stop 3 periods after EN rises is converted.
+
 ## Results
 
 The delay line of both doublers is simulated from its drawn layout, extracted by Magic with
-capacitance only, in every bench that contains it. The other analog blocks are simulated from
-their schematics. All figures come from the CI run of `.ci/run` on 2026-12-21 on a clean clone of
-commit f0c5255, with trapezoidal integration at reltol = 1e-3. The channel's energy and the
-disabled current include the logic synthesized onto the kit's cells and run on transistors, from
-the synthesized netlist without wiring.
+capacitance only, in every bench that contains it, and the logic is simulated from its routed
+netlist with the wiring of the flow's SPEF wherever it runs on transistors or loads the channel.
+The other analog blocks are simulated from their schematics. All figures come from the CI run of
+`.ci/run` on 2026-12-21 on a clean clone of commit 9b86886 with an empty HOME, with trapezoidal
+integration at reltol = 1e-3.
 
-| Row | Limit | Line | tt | ss_hot | ss_cold | ff_cold |
+| Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| Doubler gain, line fit over 2.5 to 7.5 ns | 1.98 to 2.02 | extracted | 2.0006 | 2.0026 | 2.0030 | 2.0022 |
-| Doubler gain, `signoff/hs_delay_line.toml` | 1.98 to 2.02 | extracted | 2.0014 | 2.0026 | 2.0031 | 2.0021 |
-| Doubler residual after offset and gain removal | at most 15 ps rms | extracted | 7.3 | 8.4 | 9.3 | 5.1 |
-| Line span at the fast corner | at least 7.5 ns | extracted | | | | 8.76 |
-| Doubler gain sigma over mean, 30 mismatch samples | at most 0.5 % | extracted | 0.292 % | 0.366 % | 0.375 % | 0.203 % |
-| Fine-code error, four stops | at most 6 LSB | extracted | 0.56 | 0.60 | 0.88 | 0.65 |
-| Fine-code error of the first stop after enable | at most 6 LSB | extracted | 0.75 | 0.80 | 0.97 | 0.00 |
-| Good conversions of four stops, none extra | exactly 4 | extracted | 4 | 4 | 4 | 4 |
-| Energy per conversion, worst of four stops | at most 40 pJ | extracted | 38.6 (19.3 channel and 19.3 logic) | | | |
-| Disabled supply current at 1.32 V, 105 C | at most 5 uA | extracted | | | | 3.27 (1.82 logic) |
+| Doubler gain, line fit over 2.5 to 7.5 ns | 1.98 to 2.02 | extracted line | 2.0006 | 2.0026 | 2.0030 | 2.0022 |
+| Doubler gain, `signoff/hs_delay_line.toml` | 1.98 to 2.02 | extracted line | 2.0014 | 2.0026 | 2.0031 | 2.0021 |
+| Doubler residual after offset and gain removal | at most 15 ps rms | extracted line | 7.3 | 8.4 | 9.3 | 5.1 |
+| Line span at the fast corner | at least 7.5 ns | extracted line | | | | 8.76 |
+| Doubler gain sigma over mean, 30 mismatch samples | at most 0.5 % | extracted line | 0.292 % | 0.366 % | 0.375 % | 0.203 % |
+| Fine-code error, four stops | at most 6 LSB | extracted line | 0.45 | 0.42 | 0.88 | 0.65 |
+| Fine-code error of the first stop after enable | at most 6 LSB | extracted line | 0.60 | 0.14 | 0.35 | 0.00 |
+| Good conversions of four stops, none extra | exactly 4 | extracted line | 4 | 4 | 4 | 4 |
+| Energy per conversion, stop to re-arming, worst of four stops | at most 40 pJ | extracted line, routed logic | 41.77, not met | | | |
+| Disabled supply current at 1.32 V, 105 C | at most 5 uA | extracted line, routed logic | | | | 3.48 (2.04 logic) |
 | Logic bench, failed checks | 0 | RTL | 0 | | | |
 | Outputs unknown after reset in Icarus | 0 | RTL | 0 | | | |
-| Synchronizer first stage settled after the falling edge | at most 2300 ps | none | 472 | 773 | 852 | 271 |
-| Narrowest CKG pulse over 16 EN phases | at least 2 ns | none | 2.477 | 2.465 | 2.462 | 2.487 |
+| Routing violations of the logic | 0 | routed logic | 0 | | | |
+| Worst setup slack of the logic, slow and fast, 5 % derate | at least 0 ns | routed logic | 0.758 (slow) | | | |
+| Worst hold slack of the logic, slow and fast, 5 % derate | at least 0 ns | routed logic | 0.039 (fast) | | | |
+| Change of the disabled current over the 20 ns before | at most 1 % | extracted line, routed logic | | | | 0.47 % |
+| Latest edge of Y after CKG rises | at most 0.6 ns | extracted line | 0.110 | 0.172 | 0.172 | 0.074 |
+| Earliest edge of Y after CKG rises | at least 0.03 ns | extracted line | 0.083 | 0.134 | 0.136 | 0.057 |
+| Latest release of RSTB after CKG rises | at most 0.6 ns | extracted line | 0.172 | 0.269 | 0.271 | 0.114 |
+| Earliest release of RSTB after CKG rises | at least 0.03 ns | extracted line | 0.171 | 0.269 | 0.271 | 0.113 |
+| Synchronizer first stage settled after the falling edge | at most 2300 ps | schematic | 583 | 818 | 1019 | 269 |
+| Narrowest CKG pulse over 16 EN phases | at least 2 ns | schematic | 2.475 | 2.462 | 2.459 | 2.485 |
 
-The first twelve rows are locked, the second one in the drawn line's own configuration, which
-also passed DRC and LVS in that run and signed off. The last two are the project's own rows for
-the synchronizer and the clock gate. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C),
-ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C, and 105 C for the disabled current), with
-worst-case passives at ss and best-case at ff. All three planted faults were caught in that run.
-The model's rows and the logic's flow are not built yet.
+The first fifteen rows are locked, the second one in the drawn line's own configuration, which also
+passed DRC and LVS in that run and signed off. The other rows are the project's own. The port-delay
+rows hold the channel to the input delays that `flow/constraint.sdc` gives the logic. The corners
+are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C,
+and 105 C for the disabled current), with worst-case passives at ss and best-case at ff. All three
+planted faults were caught in that run. The model's rows are not built yet.
 
-The energy of the worst stop (stop 1) splits as below at tt. The clocked analog part is from the
-clocked_energy bench (3.56 pJ over a 31.7-period conversion, on the same clocked blocks, from a
-`signoff sim` run on 2026-12-20) and the doublings are the rest. A doubling costs 0.439 pJ fixed
-and 0.079 pJ per ns of residue at tt, by the doubler bench's fit of each pulse's energy against its
-width.
+The energy is counted from the stop until SEN rises again and the channel is armed for the next
+stop, on the channel's supply and the logic's, over one window that ends when the later of the two
+SENs rises. The logic's pins and port wiring load the channel's nets in the channel run, and the
+logic's run on transistors is driven with those nets' own waveforms, so no charge is counted twice.
+The worst stop (stop 1, 34.5 periods from the stop to re-arming) splits as below at tt. The clocked
+analog part is the clocked_energy bench's 139 fJ a period (from a `signoff sim` run on commit
+df500c4) over stop 1's periods, and the doublings are the rest.
 
 | Part | Energy at tt |
 |---|---|
-| Channel, from the channel bench's supply | 19.3 pJ |
-| of which the clocked analog parts, from the clocked_energy bench | about 3.6 pJ |
-| of which the doublings and the rest, by difference | about 15.7 pJ |
-| Logic synthesized onto kit cells, on transistors, without wiring, to its own DONE | 19.3 pJ |
-| Whole channel | 38.6 pJ |
-| A period while armed and waiting for a stop, channel and logic | 0.147 pJ |
+| Channel, from the channel bench's supply | 19.65 pJ |
+| of which the clocked analog parts with the routed CKG load | about 4.8 pJ |
+| of which the doublings and the rest, by difference | about 14.8 pJ |
+| Routed logic with its wiring, on transistors | 22.12 pJ |
+| Whole channel | 41.77 pJ |
+| A period while armed and waiting for a stop, channel and logic | 0.133 pJ |
 
-The design aims at 36.5 pJ, with 10 pJ for the logic, and that aim is still missed. Rows and aims
-still open, with their figures and reasons, are listed in `signoff/pending`, which CI prints. The
-runs outside CI (`make mismatch`, `make crossed`, `make sweep`) are recorded in `doc/runs.rst`. Over
-32 stop times at tt on the extracted line the worst fine-code error after one common offset is
-1.64 LSB, against the 3 LSB of the stretch row, and all 32 conversions are good.
+The energy row is missed by 1.8 pJ after four recorded attempts (`doc/design_notes.rst`, Energy to
+re-arming on the routed logic), so it stands in `signoff/pending` with that figure. The logic takes
+22.1 pJ against the 17.5 pJ that the plan gives it. In a replay of stop 1 with each cell class on
+its own supply, its 23 flip-flops took 9.7 pJ, its five clock gates 5.0 pJ and the wiring 1.8 pJ.
+Rows and aims still open, with their figures and reasons, are listed in `signoff/pending`, which CI
+prints. The runs outside CI (`make mismatch`, `make crossed`, `make sweep`) are recorded in
+`doc/runs.rst`. They were last made before the logic was routed and the CKG driver resized.
+
+## Changes from the 0.35 um original
+
+| Change | Reason |
+|---|---|
+| `sg13_lv` devices at 1.2 V in place of 0.35 um CMOS at 3.3 V | the sensor's process |
+| 200 MHz reference, 8 bits of 5 ns | a 19.5 ps LSB, close to the original 20 ps |
+| 50 bidirectional stages of two tristate inverters, enables at the rails | the drawn line holds 8.76 ns at ff_cold, and rail-side enables cut the error of period 2 tau from 22 to 4.6 ps rms at ss_hot |
+| slow stages, with long data devices and every width three quarters of the first cell's | a doubling takes about 30 % less energy, because fewer cells load DIR and each carries less current |
+| devices laid across the row, each data gate contacted at the edge of its own node | a line node carries 2 fF of wiring and never crosses a cell, which keeps the gain sigma under its row on the extracted line |
+| DIR and DIRB shorted together when the front turns round, before their drivers take over | the reversal's nets cross mid-rail together, which cut the gain sigma at ss_hot from 0.51 % to 0.25 % and the doubling's fixed energy by a sixth |
+| eight doubling cycles, the ninth residue never doubled | a ninth doubling would toggle X a tenth time and start a conversion with no stop |
+| STOP taken by an accept flip-flop clocked by STOP | a second avalanche or a STOP already high at arming can't disturb a conversion |
+| EN sampled on the falling edge of the CLK pin ahead of the clock gate | only whole clock pulses reach the channel, for any EN phase |
+| synchronizer of two single-phase-latch flip-flops with a clear and keepers | nothing inside switches while X is steady, no node floats while the clock is gated off, and the first stage regenerates |
+| STOP gated by the retimed enable ahead of the accept flip-flop | a disabled channel does not switch on avalanches, and a STOP held high across a re-arm makes no edge |
+| logic clocked by need, behind latch clock gates | the first logic, all on CKG, cost 40.7 pJ a conversion on the kit's transistors |
+| Y captured on the falling clock edge inside the logic | a clock tree in the routed logic can't put an edge of Y in the counters' setup and hold window |
+| edge count in Gray code, RAW_VALID decoded from the period and edge counts | one register fewer, and the status gate no longer opens on the second edge of Y |
+| no clock tree on CKG, the code register on two gates of at most 8 flip-flops | the routed logic has no clock buffer and no hold cell on the free-running clock or the period counter |
+| SEN held low after a re-enable until both doublers are idle | a doubler still running after a short disable can't toggle X with no stop |
 
 ## Delay line layout
 
@@ -98,85 +171,52 @@ The figures below are from the CI run named under Results, on the line as Magic 
 Magic extracts capacitance only, so the wires carry no resistance in any bench. The schematic of
 the line carries no wire loads, and every bench of the channel simulates the extracted line.
 
-## Ports
+## Logic layout
 
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, -40 to 105 C |
-| CLK | input | 200 MHz reference, from a clock buffer |
-| EN | input | channel enable, asynchronous |
-| STOP | input | pulse from the SPAD front end, its rising edge is the event |
-| CODE[7:0] | output | fine code, valid while DONE is high |
-| DONE | output | high from the end of a conversion until the next accepted stop |
-| RAW[2:0] | output | N_i of the cycle just finished, valid while RAW_VALID is high |
-| RAW_VALID | output | one period high after each cycle |
+`hs_logic` is placed and routed by the stock ORFS flow on the kit's cells (`make flow`, with
+`flow/config.mk` and `flow/constraint.sdc`). The flow builds no clock tree on CKG, gives no branch
+an insertion delay, and buffers no port, because every buffer on a free-running clock or a port
+toggles with it. A gated clock would get a tree only where its sinks pass the cells' fanout limit
+of 8, and none does, because the code register takes two gates. The constraints give Y and RSTB
+input delays of 0.03 to 0.6 ns after CKG rises at the logic's pin, which the channel bench
+measures at every corner, declare BUSY asynchronous, and require SEN and LAST 0.3 ns before the
+falling CKG edge, when the pulse former reads them. The flow bench times the routed netlist with
+its SPEF at the kit's slow and fast Liberty, one at a time, with a 5 % derate. The figures below
+are from the CI run named under Results.
 
-`hs_channel` holds the analog blocks. The logic, `rtl/hs_logic.sv`, is attached in the benches through
-ngspice's d_cosim, and exchanges CKG, RSTB, Y, BUSY, SEN and LAST with it.
-
-## How a conversion works
-
-The accepted stop toggles X. Y follows X at the first rising clock edge at least half a period later,
-so the residue R = X xor Y lasts between half a period and one and a half periods. Doubler A stretches
-R to twice its width. Doubler B starts at the clock-aligned edge of Y and runs until A's pulse ends, so
-its output TB is twice the residue long and starts on a clock edge. The fall of TB toggles X again and
-starts the next cycle. The logic counts the clock periods N_i between edges of Y, and at each edge its
-code register takes 2 CODE + N_i in odd cycles and 2 CODE - N_i in even ones. After eight cycles
-
-    CODE = sum over i = 1..8 of (-1)^(i-1) N_i 2^(8-i)   (mod 256)
-
-For example, in the CI run a stop at 0.086 of the period gave N = 3, 3, 3, 4, 3, 2, 2, 3 and
-CODE = 241 at tt. The ideal code falls by one for each LSB that the stop comes later in the period. The raw counts give the
-unwrapped value, and a conversion whose code disagrees with them is not counted as good.
-
-The logic raises LAST after the seventh edge of Y. The pulse former then holds A's input low from the
-first falling clock edge after the eighth edge, so the ninth residue is never doubled and X toggles
-exactly nine times. DONE rises one period after the ninth edge, SEN falls with it and returns the
-accept flip-flop and the synchronizer to rest, and SEN rises again two periods later once both
-doublers are idle. A stop 3 periods after EN rises is converted.
-
-## Changes from the 0.35 um original
-
-| Change | Reason |
+| Figure | Value |
 |---|---|
-| `sg13_lv` devices at 1.2 V in place of 0.35 um CMOS at 3.3 V | the sensor's process |
-| 200 MHz reference, 8 bits of 5 ns | a 19.5 ps LSB, close to the original 20 ps |
-| 50 bidirectional stages of two tristate inverters, enables at the rails | the drawn line holds 8.76 ns at ff_cold, and rail-side enables cut the error of period 2 tau from 22 to 4.6 ps rms at ss_hot |
-| slow stages, with long data devices and every width three quarters of the first cell's | a doubling takes about 30 % less energy, because fewer cells load DIR and each carries less current |
-| devices laid across the row, each data gate contacted at the edge of its own node | a line node carries 2 fF of wiring and never crosses a cell, which keeps the gain sigma under its row on the extracted line |
-| DIR and DIRB shorted together when the front turns round, before their drivers take over | the reversal's nets cross mid-rail together, which cut the gain sigma at ss_hot from 0.51 % to 0.25 % and the doubling's fixed energy by a sixth |
-| eight doubling cycles, the ninth residue never doubled | a ninth doubling would toggle X a tenth time and start a conversion with no stop |
-| STOP taken by an accept flip-flop clocked by STOP | a second avalanche or a STOP already high at arming can't disturb a conversion |
-| EN sampled on the falling edge of the CLK pin ahead of the clock gate | only whole clock pulses reach the channel, for any EN phase |
-| synchronizer of two single-phase-latch flip-flops with a clear and keepers | nothing inside switches while X is steady, no node floats while the clock is gated off, and the first stage regenerates |
-| STOP gated by the retimed enable ahead of the accept flip-flop | a disabled channel does not switch on avalanches, and a STOP held high across a re-arm makes no edge |
-| logic clocked by need, behind latch clock gates | the first logic, all on CKG, cost 40.7 pJ a conversion on the kit's transistors |
-| Y captured on the falling clock edge inside the logic | a clock tree in the routed logic can't put an edge of Y in the counters' setup and hold window |
-| SEN held low after a re-enable until both doublers are idle | a doubler still running after a short disable can't toggle X with no stop |
+| Cells | 152, of them 23 flip-flops, 5 clock gates, 9 buffers and 2 hold cells |
+| Wiring, all nets, from the SPEF | 408 fF |
+| CKG load at the logic's pin, typical | 18.5 fF (3.7 fF of wire) |
+| CODE settled after DONE rises, slow and fast | 0.23 ns and 0.10 ns |
+| RAW settled after RAW_VALID rises, slow and fast | 0.004 ns and 0.019 ns |
 
 ## CPU time
 
-One thread per ngspice run on this machine (8 cores), from the CI run named under Results, on the
-extracted line. The runs of that CI shared the machine, so the figures read high, and where a deck
-prints no CPU time its wall time is given.
+One thread per ngspice run, on this machine (8 cores), from the CI run named under Results. That
+run's benches shared the machine at a load of about 16, so the wall times below read about twice
+the CPU time, and where a deck prints no CPU time its wall time is given.
 
 | Bench | What one run simulates | Time of one run |
 |---|---|---|
-| doubler | 24 widths and the 12 ns span pulse, 344 ns | 132 to 150 s of wall time |
-| doubler_mc | one mismatch sample, 50 ns (30 samples at each corner) | 16 to 55 s, 21 s on average |
-| channel | four stops, one ngspice process each, 250 to 290 ns each | 473 to 727 s a stop |
-| channel, logic at tt | the synthesized logic over each stop's run | 609 to 681 s a stop |
-| idle | 60 ns disabled, logic in reset, 20 ps steps | 788 s |
-| sync | 12 bisection runs and 61 steps of 1 ps, 7 ns each | 214 to 228 s of wall time |
-| clock_gate | 16 enable phases, 501 ns | 148 to 170 s of wall time |
-| logic | Verilator build and 522 cases | about 21 s, mostly the build |
+| doubler | 24 widths and the 12 ns span pulse, 344 ns | 97 to 115 s of wall time |
+| doubler_mc | one mismatch sample, 50 ns (30 samples at each corner) | 9 to 28 s, 14 s on average |
+| channel | four stops, one ngspice process each, 250 to 290 ns each | 353 to 572 s a stop |
+| channel, logic at tt | the routed logic from two periods before EN over each stop's run | 405 to 505 s a stop |
+| idle | 80 ns disabled, logic in reset, 20 ps steps | 886 s |
+| sync | 12 bisection runs and 61 steps of 1 ps, 7 ns each | 362 to 403 s of wall time |
+| clock_gate | 16 enable phases, 501 ns | 287 to 332 s of wall time |
+| logic | Verilator build and 522 cases | about 13 s, mostly the build |
 | reset | Icarus compile and 34 periods from power-up through a reset | under 0.1 s |
+| flow | `make flow routed` on two threads, then the flow bench | about 75 s, and 2 s for the bench |
 
-At tt the channel bench runs its four logic runs after the channel runs, so one conversion with its
-logic costs about 21 CPU minutes there. The whole CI run, from a clean clone with the package
-installs, took 46 minutes of wall time on 8 cores on 2026-12-21, with nothing else running.
-`make sweep` takes 41 minutes on 8 cores, and the layout, DRC, LVS and extraction of the line take
-under 20 s.
+The whole CI run took 37 minutes of wall time on 8 cores and 225 CPU minutes (user and system time
+of `.ci/run` and everything it started, 13,485 s), on 2026-12-21 on a clean clone with the package
+installs. That is over the 200 CPU minutes in which CI would end on a 2-core machine, so it is
+listed in `signoff/pending`. The channel bench takes 150 of those minutes. `make sweep` took 41
+minutes on 8 cores before the logic was routed, and the layout, DRC, LVS and extraction of the line
+take under 20 s.
 
 ## Building and testing
 
@@ -189,7 +229,8 @@ The project needs these tools on the machine:
 | Verilator 5 and g++ | the logic's d_cosim library and its self-checking bench, built from source |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic's reset test |
 | Magic 8.3 | the delay line's layout script, and the extraction inside `signoff` |
-| Yosys with `read_slang` | the logic synthesized onto the kit's cells for the power benches |
+| Yosys with `read_slang` | the logic's synthesis, inside the flow and in `make netlist` |
+| OpenROAD 26Q2 with the ORFS flow at `$FLOW_HOME`, and KLayout | the logic placed and routed on the kit's cells (`make flow`), and its timing in the flow bench |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models, standard cells, Magic's device generators and the KLayout rule deck |
 | KLayout's Python module in `$PYTHON_EXE` | the layout picture (`make picture`), not needed by CI |
 | Python 3.11 with numpy and pytest (`requirements.txt`) | measurement scripts and their tests |
@@ -200,10 +241,16 @@ Two commands do the work on a fresh machine, and a third runs the 32-stop sweep 
     make test   # runs pytest, then signoff run on each configuration in signoff/
     make sweep  # converts 32 stops at tt in eight groups and gives their error with one common offset
 
-`.ci/run` installs what CI needs and calls `make test`. `make` alone lists the targets. One bench at
-one corner, while designing:
+`make flow` places and routes the logic with the stock ORFS flow, and `make routed` writes the
+routed netlist with its wiring as SPICE, which every bench with the logic on transistors or its pins
+as a load includes. `.ci/run` installs what CI needs and calls `make test`. `make` alone lists the
+targets. One bench at one corner, while designing:
 
     make sim BENCH=channel CORNER=tt
+
+A recorded channel run can be replayed through another logic netlist, for example one from
+`make netlist`, with `python3 -m hemistep.replay FOLDER --netlist FILE --header FILE --init FILE --out
+FOLDER`, where FOLDER is a `stopN` folder of a `signoff sim` run of the channel.
 
 ## Layout of the repository
 
@@ -211,14 +258,15 @@ one corner, while designing:
 |---|---|
 | `cells/` | one block a file, hand-written SPICE |
 | `rtl/` | sequencer, code register, clock gate and the d_cosim wrapper |
+| `flow/` | the logic's ORFS configuration, its constraints and the clock-tree hooks |
 | `layout/` | the delay line's Magic script and the script that draws its picture |
 | `benches/` | ngspice decks, the logic's Verilator bench and the SPAD front-end bench model |
-| `hemistep/` | measurement scripts: doubler fit, fine-code figures, channel runs, clock-gate pulses, the logic bench, the netlist converter and the logic's energy |
+| `hemistep/` | measurement scripts: doubler fit, fine-code figures, channel runs, clock-gate pulses, the logic bench, the netlist converters, the flow bench and the logic's energy |
 | `tests/` | pytest tests of the measurement scripts, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | configurations of the runs outside CI (`make mismatch`, `make crossed`, `make sweep`) |
 | `doc/` | design review table, design notes and the runs outside CI |
-| `mk/` | make fragments that build the logic library, the synthesized netlist and the layout |
+| `mk/` | make fragments that build the logic library, the synthesized and routed netlists and the layout |
 
 ## Known limitations
 
@@ -227,8 +275,12 @@ one corner, while designing:
   first stop to be converted 3 periods later.
 - The clock receiver's EN flip-flop has no reset. Until the first falling CLK edge after power-up it
   can come up enabled and pass one CKG pulse.
-- The logic costs about twice its 10 pJ budget, so the design's aim of 36.5 pJ a conversion is
-  missed, although the 40 pJ row is met (see Results).
+- Counted to re-arming on the routed logic, the energy row is missed (see Results), and the logic
+  takes about 22 pJ against its 17.5 pJ budget.
+- The flow's SPEF is extracted with the kit's one set of RC rules, at nominal wiring, and the flow
+  bench times the slow and the fast corner on it.
+- The output delays of SEN and LAST in `flow/constraint.sdc` follow from where the pulse former reads
+  them, while CKG is low, and no bench measures the channel's setup on them.
 - At the crossed corners sf, 1.08 V, 105 C, fs, 1.08 V, 105 C and fs, 1.08 V, -40 C the doubler's
   residual is 17.0, 18.9 and 23.5 ps on the extracted line, over the 15 ps of the project's own row
   (`doc/runs.rst`).
