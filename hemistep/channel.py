@@ -367,9 +367,10 @@ def run_group(group, with_logic):
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # ngspice runs on when d_cosim finds no library, so a missing one is caught here
-    # The routed netlist's pins load the channel at every corner, and its cells run at tt.
     if not LIBRARY.is_file():
         raise ValueError(f"{LIBRARY} is missing: make logic builds it")
+
+    # The routed netlist's pins load the channel at every corner, and its cells run at tt.
     logic_power.netlist_ready()
 
     runs, folders, seconds, logic_seconds, wall = simulate(group, folder, os.environ["SIGNOFF_HEADER"],

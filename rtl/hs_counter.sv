@@ -1,10 +1,8 @@
 `default_nettype none
 
-// Code register and RAW. Both load only on a Y edge that ends a cycle, from a clock gate
-// that opens for that period alone. Each such edge takes 2 CODE + N in odd cycles and
-// 2 CODE - N in even ones, and the first one reads CODE as zero. N comes in as count,
-// which is zero outside the half period before a load, so between loads the sum is just
-// the shifted code and no carry moves.
+// Code register and RAW, loaded on each Y edge that ends a cycle with 2 CODE + N in odd
+// cycles and 2 CODE - N in even ones. N is zero outside the period of a load, so no carry
+// moves between loads.
 
 module hs_counter (
     input  logic       code_clk,
