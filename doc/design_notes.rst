@@ -1065,3 +1065,11 @@ from zero and back at every edge. The down step taken from Y's level saved nothi
 parity of the edge count and cost a flip-flop. Differences under about 0.3 pJ between netlists are
 within what synthesis alone moves. ``binary(edges)[0]`` passed Verilator, but Icarus refuses a bit
 select on a function call, so the reset test did not compile. It is now the reduction ``~^edges``.
+
+Time step cap of the channel and logic runs
+-------------------------------------------
+
+Both the channel run and the logic's run cap the time step at 50 ps. Stop 1 at tt of the CI run of
+commit 9b86886 was run again by hand with a 200 ps cap. The channel run took 374 CPU seconds, against
+436 s in the ``signoff sim`` run of commit df500c4, but its eighth count came out 3 in place of 4
+and the code 87 in place of 86, and the logic's run stopped on a time step too small at 222 ns. Both runs keep the 50 ps cap, and CI's CPU time stays over its 200 minutes.

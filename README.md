@@ -64,7 +64,8 @@ capacitance only, in every bench that contains it, and the logic is simulated fr
 netlist with the wiring of the flow's SPEF wherever it runs on transistors or loads the channel.
 The other analog blocks are simulated from their schematics. All figures come from the CI run of
 `.ci/run` on 2026-12-21 on a clean clone of commit 9b86886 with an empty HOME, with trapezoidal
-integration at reltol = 1e-3.
+integration at reltol = 1e-3. The CI run of commit ea5af89, which changed only comments and notes,
+read the same figures.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -117,8 +118,10 @@ df500c4) over stop 1's periods, and the doublings are the rest.
 
 The energy row is missed by 1.8 pJ after four recorded attempts (`doc/design_notes.rst`, Energy to
 re-arming on the routed logic), so it stands in `signoff/pending` with that figure. The logic takes
-22.1 pJ against the 17.5 pJ that the plan gives it. In a replay of stop 1 with each cell class on
-its own supply, its 23 flip-flops took 9.7 pJ, its five clock gates 5.0 pJ and the wiring 1.8 pJ.
+22.1 pJ against the 17.5 pJ that the plan gives it. In a replay with each cell class on its own
+supply (the routed netlist of commit df500c4 over stop 1 of the channel run at tt of commit 11e21f0,
+and again without its wire capacitances), its 23 flip-flops took 9.7 pJ, its five clock gates
+5.0 pJ and the wiring 1.8 pJ of 22.1 pJ.
 Rows and aims still open, with their figures and reasons, are listed in `signoff/pending`, which CI
 prints. The runs outside CI (`make mismatch`, `make crossed`, `make sweep`) are recorded in
 `doc/runs.rst`. They were last made before the logic was routed and the CKG driver resized.
@@ -213,7 +216,8 @@ the CPU time, and where a deck prints no CPU time its wall time is given.
 
 The whole CI run took 37 minutes of wall time on 8 cores and 225 CPU minutes (user and system time
 of `.ci/run` and everything it started, 13,485 s), on 2026-12-21 on a clean clone with the package
-installs. That is over the 200 CPU minutes in which CI would end on a 2-core machine, so it is
+installs (38.5 minutes and 226 CPU minutes for commit ea5af89). That is over the 200 CPU minutes
+in which CI would end on a 2-core machine, so it is
 listed in `signoff/pending`. The channel bench takes 150 of those minutes. `make sweep` took 41
 minutes on 8 cores before the logic was routed, and the layout, DRC, LVS and extraction of the line
 take under 20 s.
