@@ -28,11 +28,11 @@ export ABC_AREA = 1
 # Floorplan
 export CORE_UTILIZATION = 60
 export PLACE_DENSITY    = 0.85
+export MAKE_TRACKS      = $(FLOW_CONFIG_DIR)/make_tracks.tcl
+export FASTROUTE_TCL    = $(FLOW_CONFIG_DIR)/fastroute.tcl
 
 # Timing-driven placement buffers nets that the slack never needed.
 export GPL_TIMING_DRIVEN = 0
-export MAKE_TRACKS      = $(FLOW_CONFIG_DIR)/make_tracks.tcl
-export FASTROUTE_TCL    = $(FLOW_CONFIG_DIR)/fastroute.tcl
 
 # Every port buffer toggles with its net, so the ports stay unbuffered.
 export DONT_BUFFER_PORTS = 1

@@ -5,7 +5,6 @@ FLOW_SOURCES := $(FLOW_CONFIG) flow/constraint.sdc flow/make_tracks.tcl flow/fas
                 flow/pre_cts.tcl flow/post_cts.tcl
 FLOW_WORK    := $(BUILD)/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/$(LOGIC_TOP)/base
-FLOW_LOGS    := $(FLOW_WORK)/logs/ihp-sg13g2/$(LOGIC_TOP)/base
 FLOW_DONE    := $(FLOW_WORK)/flow.done
 FLOW_THREADS ?= 2
 ROUTED_SPICE := $(LOGIC_DIR)/hs_logic_routed.spice
