@@ -50,10 +50,11 @@ test: pytest signoff
 mismatch: logic layout routed
 	$(SIGNOFF) sim sweeps/mismatch.toml channel --corner tt --samples 8 --out $(BUILD)/mismatch
 
-# Two stop groups at a time keep one ngspice run a core. The groups are collected even
-# when signoff sim fails, so that the collection names the groups that failed.
+# Each stop group runs its four stops one after another, so signoff sim runs one group a core.
+# The groups are collected even when signoff sim fails, so that the collection names the groups
+# that failed.
 sweep: logic layout routed
-	$(SIGNOFF) sim sweeps/sweep.toml sweep --corner tt -j 2 --out $(BUILD)/sweep; \
+	$(SIGNOFF) sim sweeps/sweep.toml sweep --corner tt --out $(BUILD)/sweep; \
 	status=$$?; $(PYTHON) -m hemistep.sweep --collect $(BUILD)/sweep && exit $$status
 
 crossed: logic layout routed

@@ -1,7 +1,7 @@
 * hemistep channel bench, one run of the channel command bench
 * The run deck written by hemistep.channel adds the models, the cells, the EN and avalanche
-* sources (ven, vgate) and the parameter tstop, and fills in the run's length and the folder
-* that wrdata writes to.
+* sources (ven, vgate) and the parameter tstop, and fills in the run's length, its tail after DONE
+* and the folder that wrdata writes to.
 .include ../cells/hs_channel.spice
 .include spad.spice
 .include $ROOT/build/logic/hs_logic_routed.spice
@@ -58,8 +58,8 @@ Xld13 ld13 code7 vddb 0 sg13g2_inv_1
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdda)
 .tran 20p {tstop} 0 50p uic
 
-* The run ends eight periods after DONE, which covers the re-arm and the start of any conversion
-* that follows with no stop.
+* The run ends TAIL periods after DONE (hemistep.channel.run_end), which covers the re-arm, the armed
+* periods after it and the start of any conversion that follows with no stop.
 .control
 set num_threads=1
 set wr_singlescale
@@ -69,7 +69,7 @@ run
 let halted = time[length(time) - 1]
 if halted lt $TSTOP
   delete all
-  let finish = halted + 40n
+  let finish = halted + $TAIL
   stop when time > $&finish
   resume
 end

@@ -22,9 +22,12 @@ LIBRARY = ROOT / "build" / "logic" / "hs_logic.so"
 STOPS = 4
 GOLDEN = 0.6180339887
 CLOCK_START = 1e-9
-ENABLE = CLOCK_START + 11.3 * PERIOD
+# After the supply ramp a line's power-up front can take two passes of the line, 41.5 ns at ss_hot,
+# and BUSY holds SEN low until it has died out. SEN rises two periods after EN, 47.5 ns in.
+ENABLE = CLOCK_START + 7.3 * PERIOD
 COMPARATOR_DELAY = 0.15e-9
-LONGEST = 48
+LONGEST = 45
+TAIL = 8
 COLUMNS = ["time", "v(clk)", "v(en)", "v(stop)", "v(ckg)", "v(rstb)", "v(y)", "v(busy)", "v(sen)", "v(done)", "v(rv)",
            "v(raw0)", "v(raw1)", "v(raw2)"] + [f"v(code{bit})" for bit in range(8)] + ["i(vdda)"]
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
@@ -57,27 +60,32 @@ def plan(index, phase):
 
     Run 0 adds a second STOP inside its conversion and a STOP held high across the re-arm. Run 1 first
     has a conversion cut short by a 5 ns disable while B's front is 7.5 ns into its line, and its stop
-    follows the re-enable. A conversion takes at most 45 periods from its stop to DONE, so a run may
-    last 48. The deck ends it eight periods after DONE. Run 0's long STOP rises 17 periods after the
-    stop, before the earliest possible DONE, and falls after the latest re-arm, so the re-arm always
-    finds STOP high.
+    follows the re-enable. A conversion takes at most LONGEST periods from its stop to DONE, and the
+    deck ends a run TAIL periods after DONE (run_end), so a run may last LONGEST + TAIL periods after
+    its stop and one more is spare. Run 0's long STOP rises 17 periods after the stop, before the
+    earliest possible DONE, and falls 50 periods after it, after the latest re-arm at LONGEST + 2, so
+    the re-arm always finds STOP high.
     """
+    end = (LONGEST + TAIL + 1) * PERIOD
     if index == 1:
         first = stop_after(ENABLE, 0.55)
         sync = next_rising_after_fall(first + COMPARATOR_DELAY, PERIOD, CLOCK_START)
         off = sync + 7.5e-9
         again = off + 5e-9
         stop = stop_after(again, phase)
-        return Plan(index, stop, [(ENABLE, 1), (off, 0), (again, 1)], [(first, 1e-9), (stop, 1e-9)],
-                    stop + LONGEST * PERIOD)
+        return Plan(index, stop, [(ENABLE, 1), (off, 0), (again, 1)], [(first, 1e-9), (stop, 1e-9)], stop + end)
 
     stop = stop_after(ENABLE, phase)
-    run = Plan(index, stop, [(ENABLE, 1)], [(stop, 1e-9)], stop + LONGEST * PERIOD)
+    run = Plan(index, stop, [(ENABLE, 1)], [(stop, 1e-9)], stop + end)
     if index == 0:
         run.gates.append((stop + 4.1 * PERIOD, 1e-9))
         run.gates.append((stop + 17 * PERIOD, 33 * PERIOD))
-        run.end = stop + (LONGEST + 5) * PERIOD
     return run
+
+
+def run_end(run, done):
+    """Moment at which the deck ends a run whose DONE rises at done: TAIL periods later, or at run.end."""
+    return min(run.end, done + TAIL * PERIOD)
 
 
 def pwl(points, high):
@@ -97,6 +105,7 @@ def deck(run, folder, header, netlist):
         gates += [(start, 1), (start + width, 0)]
 
     body = DECK.read_text().replace("$ROOT", str(ROOT)).replace("$RUN", str(folder)).replace("$TSTOP", f"{run.end:.6g}")
+    body = body.replace("$TAIL", f"{TAIL * PERIOD:.6g}")
     body = re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {(DECK.parent / match[1]).resolve()}", body)
 
     lines = [f"* hemistep channel, stop {run.index}", f".include {header}", f".include {netlist}",
@@ -241,24 +250,28 @@ def outcome(place, log_name, code):
 
 
 def simulate(group, folder, header, netlist, with_logic):
-    """Run the four channel runs side by side, and each one's logic run as soon as it ends.
+    """Run the four channel runs one after another, and each one's logic run as soon as it ends.
 
-    Returns the runs, their folders, and the CPU seconds of each channel and each logic run.
+    signoff gives the command one core, so one channel run goes at a time. A finished run's logic
+    run goes beside the next channel run. Returns the runs, their folders, the CPU seconds of each
+    channel and each logic run, and the wall time.
     """
     folder = Path(folder)
     runs = [plan(index, phase) for index, phase in enumerate(phases(group))]
     places = [folder / f"stop{run.index}" for run in runs]
+    waiting = list(zip(runs, places))
     jobs, started = {}, time.time()
 
-    # channel runs
-    for run, place in zip(runs, places):
+    def next_channel_run():
+        run, place = waiting.pop(0)
         place.mkdir(parents=True, exist_ok=True)
         (place / "run.sp").write_text(deck(run, place, header, netlist))
         process = start(place, "run.sp", "run.log")
         jobs[process.pid] = ("channel", run, place, process)
 
-    # reap whichever ends first, and start a finished channel run's logic run
+    # reap whichever ends first; a finished channel run starts the next one and its own logic run
     failed, seconds, logic_seconds = [], {}, {}
+    next_channel_run()
     while jobs:
         pid, status, usage = os.wait4(-1, 0)
         if pid not in jobs:
@@ -266,6 +279,8 @@ def simulate(group, folder, header, netlist, with_logic):
         kind, run, place, process = jobs.pop(pid)
         process.returncode = code = os.waitstatus_to_exitcode(status)
         (seconds if kind == "channel" else logic_seconds)[run.index] = usage.ru_utime + usage.ru_stime
+        if kind == "channel" and waiting:
+            next_channel_run()
 
         problem = outcome(place, "run.log" if kind == "channel" else "logic.log", code)
         if problem:

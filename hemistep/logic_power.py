@@ -15,7 +15,8 @@ DECK = ROOT / "benches" / "logic_power.sp"
 NETLIST = ROOT / "build" / "logic" / "hs_logic_routed.spice"
 REPLAYED = {"ckg": "v(ckg)", "rstb": "v(rstb)", "y": "v(y)", "busy": "v(busy)"}
 COLUMNS = ["time", "v(sen)", "v(done)"] + [f"v(code{bit})" for bit in range(8)] + ["i(vddl)"]
-TOLERANCE = 2e-3
+# A replayed edge stays within 30 mV of the channel's, under 3 ps on a 100 ps edge.
+TOLERANCE = 15e-3
 ARMED_PERIODS = 4
 DONE_SLIP = PERIOD / 2
 

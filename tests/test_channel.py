@@ -3,16 +3,19 @@ import os
 import numpy as np
 import pytest
 
-from hemistep.channel import (COLUMNS, Plan, add_logic, crossings, energy_lines, figures, judge, phases, plan,
-                              port_delays, pwl, read_table, simulate)
+from hemistep.channel import (COLUMNS, LONGEST, TAIL, Plan, add_logic, crossings, deck, energy_lines, figures,
+                              judge, phases, plan, port_delays, pwl, read_table, run_end, simulate)
 from hemistep.cycle import PERIOD, code_of
 from hemistep.logic_power import COLUMNS as LOGIC_COLUMNS, replay_start
 
 VDD = 1.2
 
 
-def synthetic(stop, counts, code, done_delay=5e-12, energy_current=-1e-3):
-    """A table as the channel bench writes it: one conversion of a stop at time stop."""
+def synthetic(stop, counts, code, done_delay=5e-12, energy_current=-1e-3, lead=0):
+    """A table as the channel bench writes it: one conversion of a stop at time stop.
+
+    Y first rises lead + 1 periods after the stop, and DONE lead + 1 + sum(counts) periods after it.
+    """
     times = np.arange(0, stop + 60 * PERIOD, 10e-12)
     table = {name: np.zeros_like(times) for name in COLUMNS}
     table["time"] = times
@@ -21,7 +24,7 @@ def synthetic(stop, counts, code, done_delay=5e-12, energy_current=-1e-3):
     table["v(en)"] = np.where(times > 11.3e-9, VDD, 0.0)
     table["v(rstb)"] = np.where(times > 16.15e-9, VDD, 0.0)
     table["v(stop)"] = np.where((times > stop) & (times < stop + 3e-9), VDD, 0.0)
-    moment = stop + PERIOD
+    moment = stop + (1 + lead) * PERIOD
     for count in counts:
         moment += count * PERIOD
         window = (times > moment) & (times < moment + PERIOD)
@@ -36,7 +39,7 @@ def synthetic(stop, counts, code, done_delay=5e-12, energy_current=-1e-3):
         table[f"v(code{bit})"][after] = VDD * (code >> bit & 1)
     # Y toggles nine times, and SEN falling with DONE clears it
     for edge in range(9):
-        table["v(y)"][times > stop + (1 + sum(counts[:edge])) * PERIOD] = VDD * ((edge + 1) % 2)
+        table["v(y)"][times > stop + (1 + lead + sum(counts[:edge])) * PERIOD] = VDD * ((edge + 1) % 2)
     table["v(y)"][times > done + 0.2e-9] = 0.0
     # SEN drops with DONE and rises two periods later
     table["v(sen)"] = np.where((times > stop - PERIOD) & ((times < done) | (times > done + 2 * PERIOD)), VDD, 0.0)
@@ -108,7 +111,45 @@ def test_plans_put_each_stop_three_periods_after_enable():
         run = plan(index, phase)
         last_enable = max(moment for moment, level in run.enable if level)
         assert 3 * PERIOD <= run.stop + 0.15e-9 - last_enable < 4 * PERIOD
-        assert run.end > run.stop + 20 * PERIOD
+        assert run.end >= run.stop + (LONGEST + TAIL) * PERIOD
+
+
+def test_the_longest_conversion_is_judged_in_every_run():
+    """A conversion of LONGEST periods from its stop to DONE, cut where the deck ends the run."""
+    counts = [5] * 8
+    for index, phase in enumerate(phases(0)):
+        run = plan(index, phase)
+        stop = run.stop + 0.15e-9
+        table, done = synthetic(stop, counts, code_of(counts), lead=LONGEST - 1 - sum(counts))
+        assert done - stop == pytest.approx(LONGEST * PERIOD, abs=0.01e-9)
+        end = run_end(run, done)
+        cut = {name: values[table["time"] <= end] for name, values in table.items()}
+        result = judge(cut, run, VDD)
+        assert result["code"] == code_of(counts)
+        assert result["rearmed"] == pytest.approx(done + 2 * PERIOD, abs=0.02e-9)
+        assert result["armed"][1] <= end
+        # 1 mA at 1.2 V over the 47 periods from the stop to re-arming
+        assert result["energy_pj"] == pytest.approx(1.2e-3 * (LONGEST + 2) * PERIOD * 1e12, rel=0.01)
+
+
+def test_the_deck_ends_a_run_tail_periods_after_done(tmp_path):
+    run = plan(0, phases(0)[0])
+    text = deck(run, tmp_path, "header.spice", "cells.spice")
+    assert f"let finish = halted + {TAIL * PERIOD:.6g}" in text
+    assert f".param tstop={run.end:.6g}" in text
+    assert "$" + "TAIL" not in text and "$" + "TSTOP" not in text
+    assert run_end(run, run.stop + 10 * PERIOD) == pytest.approx(run.stop + (10 + TAIL) * PERIOD)
+    assert run_end(run, run.end) == run.end
+
+
+def test_a_run_cut_before_its_armed_periods_fails():
+    counts = [5] * 8
+    run = plan(2, phases(0)[2])
+    stop = run.stop + 0.15e-9
+    table, done = synthetic(stop, counts, code_of(counts), lead=LONGEST - 1 - sum(counts))
+    short = {name: values[table["time"] <= stop + 48 * PERIOD] for name, values in table.items()}
+    with pytest.raises(ValueError, match="short of"):
+        judge(short, run, VDD)
 
 
 def test_stimulus_text():
@@ -242,7 +283,7 @@ def test_other_corners_print_no_energy_row():
 
 
 FAKE_NGSPICE = """#!/usr/bin/env python3
-import os, shutil, sys
+import os, shutil, sys, time
 from pathlib import Path
 deck = sys.argv[-1]
 kind = "logic" if deck == "logic.sp" else "channel"
@@ -250,8 +291,18 @@ if os.environ.get("FAKE_FAIL") == kind:
     print("Error: fake failure")
     sys.exit(1)
 source = Path(os.environ["FAKE_TABLES"]) / f"{Path.cwd().name}_{kind}.txt"
+live = Path(os.environ["FAKE_TABLES"]) / f"live_{kind}"
+if kind == "channel":
+    try:
+        live.mkdir()
+    except FileExistsError:
+        print("Error: two channel runs at once")
+        sys.exit(1)
+    time.sleep(0.05)
 if source.exists():
     shutil.copy(source, f"{kind}.txt")
+if kind == "channel":
+    live.rmdir()
 print("Note: fake run")
 """
 
@@ -263,7 +314,10 @@ def write_columns(path, table, names):
 
 @pytest.fixture
 def fake_runs(tmp_path, monkeypatch):
-    """Four runs' tables and an ngspice on PATH that hands them out instead of simulating."""
+    """Four runs' tables and an ngspice on PATH that hands them out instead of simulating.
+
+    The fake ngspice fails when a channel run starts while another is still going.
+    """
     binary = tmp_path / "bin"
     binary.mkdir()
     (binary / "ngspice").write_text(FAKE_NGSPICE)
