@@ -12,24 +12,25 @@ Vvss vss 0 0
 Vclk clk_src 0 PULSE(0 {vdd} 1n 50p 50p 2.45n 5n)
 Xclkbuf clk clk_src vdd vss sg13g2_buf_2
 
-* EN rises at phase k/16 and falls at phase 7k/16 (mod 1) of window k
+* EN rises at phase k/16 and falls at phase 7k/16 (mod 1) of window k, one to two periods later,
+* and windows start 3 1/16 periods apart, so EN is low for one to two periods between them
 Ven en_src 0 PWL(0 0
-+ 21n 0 21.05n {vdd} 36n {vdd} 36.05n 0
-+ 51.3125n 0 51.3625n {vdd} 68.1875n {vdd} 68.2375n 0
-+ 81.625n 0 81.675n {vdd} 100.375n {vdd} 100.425n 0
-+ 111.938n 0 111.987n {vdd} 127.562n {vdd} 127.612n 0
-+ 142.25n 0 142.3n {vdd} 159.75n {vdd} 159.8n 0
-+ 172.562n 0 172.613n {vdd} 186.938n {vdd} 186.988n 0
-+ 202.875n 0 202.925n {vdd} 219.125n {vdd} 219.175n 0
-+ 233.188n 0 233.238n {vdd} 246.312n {vdd} 246.363n 0
-+ 263.5n 0 263.55n {vdd} 278.5n {vdd} 278.55n 0
-+ 293.812n 0 293.863n {vdd} 310.688n {vdd} 310.738n 0
-+ 324.125n 0 324.175n {vdd} 337.875n {vdd} 337.925n 0
-+ 354.438n 0 354.488n {vdd} 370.062n {vdd} 370.113n 0
-+ 384.75n 0 384.8n {vdd} 397.25n {vdd} 397.3n 0
-+ 415.062n 0 415.113n {vdd} 429.438n {vdd} 429.488n 0
-+ 445.375n 0 445.425n {vdd} 456.625n {vdd} 456.675n 0
-+ 475.688n 0 475.738n {vdd} 488.812n {vdd} 488.863n 0)
++ 21n 0 21.05n {vdd} 26n {vdd} 26.05n 0
++ 36.3125n 0 36.3625n {vdd} 43.1875n {vdd} 43.2375n 0
++ 51.625n 0 51.675n {vdd} 60.375n {vdd} 60.425n 0
++ 66.9375n 0 66.9875n {vdd} 72.5625n {vdd} 72.6125n 0
++ 82.25n 0 82.3n {vdd} 89.75n {vdd} 89.8n 0
++ 97.5625n 0 97.6125n {vdd} 106.938n {vdd} 106.987n 0
++ 112.875n 0 112.925n {vdd} 119.125n {vdd} 119.175n 0
++ 128.188n 0 128.238n {vdd} 136.312n {vdd} 136.363n 0
++ 143.5n 0 143.55n {vdd} 148.5n {vdd} 148.55n 0
++ 158.812n 0 158.863n {vdd} 165.688n {vdd} 165.738n 0
++ 174.125n 0 174.175n {vdd} 182.875n {vdd} 182.925n 0
++ 189.438n 0 189.488n {vdd} 195.062n {vdd} 195.113n 0
++ 204.75n 0 204.8n {vdd} 212.25n {vdd} 212.3n 0
++ 220.062n 0 220.113n {vdd} 229.438n {vdd} 229.488n 0
++ 235.375n 0 235.425n {vdd} 241.625n {vdd} 241.675n 0
++ 250.688n 0 250.738n {vdd} 258.812n {vdd} 258.863n 0)
 Xenbuf en en_src vdd vss sg13g2_buf_1
 
 Xdut clk en ckg rstb vdd_rx vss hs_clock_rx
@@ -46,7 +47,7 @@ Xpins ckg rstb vss vss vdd vss hs_logic_pins
 .control
 set num_threads=1
 save v(vdd) v(en) v(ckg) v(rstb) i(vrx)
-tran 20p 501n
+tran 20p 266n
 
 * idle current over three whole periods with EN low and CLK running
 meas tran idd_off avg i(vrx) from=6n to=21n

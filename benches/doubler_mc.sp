@@ -1,4 +1,4 @@
-* doubler_mc: gain of one doubler from a 2.5 ns and a 7.5 ns pulse, one mismatch sample a run
+* doubler_mc and doubler_pair: gain of one doubler from a 2.5 ns and a 7.5 ns pulse
 
 .include ../cells/hs_doubler.spice
 

@@ -1,8 +1,4 @@
-* hemistep powerup bench: the clock receiver just after the supply is up, in its worst state
-* The EN flip-flop has no reset, so it can come up enabled, and the reset flip-flop behind it can
-* come up with RSTB released. The run starts from an operating point that holds both there, with
-* EN low and the CLK pin high, so CKG is already high. The first falling CLK edge loads EN and must
-* end that one pulse and clear RSTB, and no CKG pulse or RSTB release may follow while EN stays low.
+* hemistep powerup bench, the clock receiver in the worst state that the supply may leave
 
 .include ../cells/hs_clock_rx.spice
 .include $ROOT/build/logic/hs_logic_routed.spice
@@ -26,14 +22,15 @@ Cckg ckg vss 30f $ TSPC and flip-flop clock pins and wire, estimate
 Crstb rstb vss 10f $ clear gates in the pulse former and wire, estimate
 Xpins ckg rstb vss vss vdd vss hs_logic_pins
 
-* the state that the supply may leave: the EN flip-flop set (Q high and its slave node low), and
-* the reset flip-flop released (Q high, its slave node low and its master node high)
+* The EN flip-flop has no reset, so it can come up set, and the reset flip-flop behind it released.
+* The operating point holds both there with the CLK pin high, so CKG is already high. The first
+* falling CLK edge must end that pulse and clear RSTB.
 .ic v(xdut.enl)={vdd} v(xdut.xen.qb)=0 v(rstb)={vdd} v(xdut.xrst.qb)=0 v(xdut.xrst.b)={vdd}
 
 .save v(clk) v(ckg) v(rstb)
 .tran 20p 26n 0 20p
 
-* the one pulse ends, and RSTB falls, after the first falling CLK edge
+* end of the pulse and of RSTB after the first falling CLK edge
 .meas tran ckg_start find v(ckg) at=0
 .meas tran rstb_start find v(rstb) at=0
 .meas tran start_share param='min(ckg_start,rstb_start)/vdd'
@@ -43,7 +40,7 @@ Xpins ckg rstb vss vss vdd vss hs_logic_pins
 .meas tran ckg_end_ns param='(ckg_fall-clk_fall)*1e9'
 .meas tran rstb_clear_ns param='(rstb_fall-clk_fall)*1e9'
 
-* nothing after it over the next four periods: the highest CKG and RSTB from 6 to 26 ns
+* highest CKG and RSTB over the four periods from 6 ns
 .meas tran ckg_after max v(ckg) from=6n to=26n
 .meas tran rstb_after max v(rstb) from=6n to=26n
 .meas tran ckg_after_mv param='ckg_after*1e3'

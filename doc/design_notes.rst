@@ -96,9 +96,9 @@ Channel run ended before DONE
 
 The first channel runs ended a fixed number of periods after the conversion that the cycle model
 predicted. The transistor channel's residues are longer by the synchronizer and gate delays, so one
-conversion took 28 periods against 20 predicted and never reached DONE. A run may now last 48 periods
-after its stop, which covers the longest conversion of 45 periods, and it ends eight periods after
-DONE.
+conversion took 28 periods against 20 predicted and never reached DONE. A run could then last 48
+periods after its stop and ended eight periods after DONE, which left the longest conversions short
+(see Channel run too short for the longest conversion).
 
 Stops missed after power-up
 ---------------------------
@@ -107,8 +107,16 @@ With EN rising 12 ns after the supply ramp, two of the four stops at tt and at s
 converted in a channel run with trapezoidal integration at reltol = 1e-3. After power-up each line
 settles through fronts that start in its middle and take up to two passes of N tau to die out, so TA
 and TB were still pulsing at 26 ns. BUSY held SEN low, as it should after a re-enable, and the stop
-3 periods after EN came before SEN. The bench now raises EN 57 ns after the ramp, longer than two
+3 periods after EN came before SEN. The bench then raised EN 57 ns after the ramp, longer than two
 passes of the line at ss_hot.
+
+A 30 ns pulse into the doubler on the extracted line reached FAR 13.1 ns after IN rose at tt, 20.7 ns
+at ss_hot and 17.1 ns at ss_cold (ngspice by hand on commit 225a632), so two passes end by 42.5 ns
+after the 1 ns ramp at the slowest corner. In the CI run of commit ea5af89 the last power-up pulse of
+BUSY ended at 22.7 ns at tt, 16.2 ns at ss_hot and ff_cold and 6.9 ns at ss_cold. EN now rises at
+37.5 ns, so SEN can rise two periods later at 47.5 ns, after the two passes at ss_hot, and each run
+is 20 ns shorter. Run by hand with EN at 32.5 ns, stop 1 at tt read the same code and counts as with
+EN at 57.5 ns and a stop phase 0.7 ps later, in 4 % less CPU time.
 
 Idle bench stalled in the supply ramp
 -------------------------------------
@@ -1073,3 +1081,70 @@ Both the channel run and the logic's run cap the time step at 50 ps. Stop 1 at t
 commit 9b86886 was run again by hand with a 200 ps cap. The channel run took 374 CPU seconds, against
 436 s in the ``signoff sim`` run of commit df500c4, but its eighth count came out 3 in place of 4
 and the code 87 in place of 86, and the logic's run stopped on a time step too small at 222 ns. Both runs keep the 50 ps cap, and CI's CPU time stays over its 200 minutes.
+
+Channel run too short for the longest conversion
+------------------------------------------------
+
+The deck ended a run eight periods after DONE, but never later than the ``.tran`` end, which sat 48
+periods after the stop. A conversion of more than about 41 periods from its stop to DONE, which N = 5
+cycles at ss_cold make possible, therefore left fewer than the five CKG periods after SEN returns
+that the armed window needs, and the bench raised instead of measuring. The planning docstring's
+45-period bound had not been checked against the run length. A run may now last LONGEST + TAIL + 1
+= 54 periods after its stop, and the deck takes its tail after DONE from the same constant. A pytest
+case judges a 45-period conversion in each of the four runs, cut where the deck would end it, and
+the same record cut 48 periods after its stop fails.
+
+EN flip-flop at power-up
+------------------------
+
+The EN flip-flop of the clock receiver has no reset, and a clear that cannot race CLK needs CLK
+itself (Enable clear made runt pulses). We measure the worst case instead. The powerup bench starts
+from an operating point that holds the EN flip-flop set and RSTB released, with EN low and the CLK
+pin high, so CKG is high from the start. Own rows require RSTB low within 2 ns of the first falling
+CLK edge, half a nanosecond before the next rising one, and CKG and RSTB under 100 mV for the four
+periods after. A CKG pulse that rises during the supply ramp can clock the logic once out of
+reset, and the reset test shows its outputs defined 1 ns after RSTB falls, whatever its registers
+held.
+
+CPU time of CI
+--------------
+
+The CI run of commit ea5af89 took 226 CPU minutes, 150 of them in the channel bench, whose 16 runs
+went side by side among the other benches. The CPU time of a run grows with the machine's load. The
+channel run of stop 1 at tt took 387 CPU seconds with eight runs on the 8 cores and 485 s in that CI
+run, and the logic's run of the same stop 298 s with six runs against 583 s in CI. A doubler_mc
+sample took 10.9 s alone and 11.9 s with eight at once. These were tried, each on stop 1 at tt
+unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU time
+     - Outcome
+   * - trtol = 7 in place of the 1 that ngspice sets in a deck with XSPICE devices
+     - 299 against 387 s, eight runs at once
+     - eighth count 3 in place of 4 and code 87 in place of 86, also 83 against 82 at ff_cold, so not taken
+   * - trtol = 7 at reltol = 1e-4
+     - 317 s with five runs at once, 364 to 406 s with eight
+     - code 86 as before, but at ss_hot 252, 191 and 33 on stops 0, 2 and 3 against 251, 191 and 32, and no saving at equal load, so not taken
+   * - EN at 32.5 ns in place of 57.5 ns
+     - 370 against 387 s
+     - same code and counts, EN taken to 37.5 ns (Stops missed after power-up)
+   * - logic's inputs replayed within 6 and 15 mV in place of 2 mV
+     - 265 and 237 against 298 s
+     - 22.151 and 22.088 pJ against 22.118 pJ and the same code, 15 mV taken
+   * - doubler_mc from an operating point at full supply, first pulse at 3 ns in place of 24 ns
+     - half the CPU time at tt, each sample's gain within 0.0006 of the ramped run's
+     - the operating point failed on 6 of 30 samples at ss_cold, so the supply still ramps
+   * - clock_gate windows 3 1/16 periods apart in place of 6 1/16, EN high one to two periods
+     - 266 ns of run in place of 501 ns
+     - narrowest pulse 2.4754 ns against 2.4747 ns at tt, taken
+   * - fault_delay_cell aimed at a row of its own on the doubler_mc deck with nominal devices, in place of the doubler bench's gain
+     - four runs of 50 ns in place of four of 344 ns
+     - the planted cell reads a gain of 1.8601 there at tt against 2.003 unpatched, taken
+
+The channel bench now runs its four stops one after another, with a finished stop's logic run
+beside the next channel run, so it keeps to the one core that signoff gives it. A logic run that
+starts at the stop cannot be had without the logic's state there, and the replay already starts two
+periods before EN, five periods before the stop in three of the four runs.
