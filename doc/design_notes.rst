@@ -1126,8 +1126,8 @@ unless named:
      - 299 against 387 s, eight runs at once
      - eighth count 3 in place of 4 and code 87 in place of 86, also 83 against 82 at ff_cold, so not taken
    * - trtol = 7 at reltol = 1e-4
-     - 317 s with five runs at once, 364 to 406 s with eight
-     - code 86 as before, but at ss_hot 252, 191 and 33 on stops 0, 2 and 3 against 251, 191 and 32, and no saving at equal load, so not taken
+     - 317 s with five runs at once, and 364 to 406 s on four other runs with eight at once
+     - code 86 as before, but at ss_hot 252, 191 and 33 on stops 0, 2 and 3 against 251, 191 and 32, and no clear saving at equal load, so not taken
    * - EN at 32.5 ns in place of 57.5 ns
      - 370 against 387 s
      - same code and counts, EN taken to 37.5 ns (Stops missed after power-up)
@@ -1145,6 +1145,9 @@ unless named:
      - the planted cell reads a gain of 1.8601 there at tt against 2.003 unpatched, taken
 
 The channel bench now runs its four stops one after another, with a finished stop's logic run
-beside the next channel run, so it keeps to the one core that signoff gives it. A logic run that
-starts at the stop cannot be had without the logic's state there, and the replay already starts two
-periods before EN, five periods before the stop in three of the four runs.
+beside the next channel run, so it keeps to the one core that signoff gives it. The first ``make
+mismatch`` and ``make crossed`` runs after that change ran 16 channel and idle runs on the 8 cores at
+once, and signoff stopped the channel bench at its 50-minute limit in all eight samples and at
+fs_cold, each with three stops done. The configurations outside CI now give it 100 minutes, as CI's
+does. A logic run that starts at the stop cannot be had without the logic's state there, and the
+replay already starts two periods before EN, five periods before the stop in three of the four runs.

@@ -5,7 +5,8 @@ The architecture was reviewed against the requirements alone before any design w
 cases were worked through it step by step, and only faults that a case could show were kept. A
 second reading added five cases (S1 to S5), and the revision that put the logic on transistors was
 read again against the measured figures (R1 to R5). The revision that routed the logic and counts
-the energy until the channel is armed again was read the same way (E1 to E4). Where the covering
+the energy until the channel is armed again was read the same way (E1 to E4), and so were the
+benches of the drawn line and of power-up (D1 to D3). Where the covering
 part is not built yet, the row says so and ``signoff/pending`` holds it.
 
 .. list-table::
@@ -72,8 +73,8 @@ part is not built yet, the row says so and ``signoff/pending`` holds it.
      - One conversion costs 4 to 12 CPU minutes, so four in one run pass the time-out and a 32-stop
        sweep can't run in CI.
      - serious
-     - At most about 20 conversions in CI, the four stops of a run in parallel ngspice processes, the
-       32-stop sweep as ``make sweep`` (not built yet), N chosen with simulation time in mind.
+     - At most about 20 conversions in CI, each stop of a run in an ngspice process of its own, the
+       32-stop sweep as ``make sweep``, N chosen with simulation time in mind.
      - CPU time table in ``README.md``, CI wall time
    * - 9
      - 96 cells of 85 ps hold only 8.16 ns, and a 12 ns pulse never reaches the far end at ss.
@@ -132,8 +133,8 @@ part is not built yet, the row says so and ``signoff/pending`` holds it.
    * - S5
      - Four stops in one transient take about 48 CPU minutes, so CI can't meet its aim.
      - serious
-     - The four stops run as four ngspice processes side by side, and their common offset is
-       computed afterwards. CI aims at 30 minutes.
+     - The four stops run as four ngspice processes, one after another since D3, and their common
+       offset is computed afterwards. CI aims at 30 minutes.
      - channel bench wall time, CI wall time in ``README.md``
    * - R1
      - RAW_VALID behind the Y-edge clock gate rises at Y2 and is not clocked again until Y3, so it
@@ -207,3 +208,29 @@ part is not built yet, the row says so and ``signoff/pending`` holds it.
        recorded attempts goes into ``signoff/pending`` with its best figure.
      - channel bench ``energy_pj`` at tt, ``doc/design_notes.rst`` (Energy to re-arming on the routed
        logic)
+   * - D1
+     - N = 5 cycles at ss_cold allow a conversion of up to 45 periods, but a run ended 48 periods
+       after its stop, so a conversion of more than about 41 periods left too few armed periods
+       for the judge and the bench raised instead of measuring.
+     - moderate
+     - A run may last 54 periods after its stop and ends eight periods after DONE, both from the
+       bench's constants.
+     - pytest case of a 45-period conversion in each of the four runs, channel bench
+   * - D2
+     - The EN flip-flop has no reset, so after power-up it can pass one CKG pulse with RSTB released
+       before the first falling CLK edge loads EN.
+     - moderate
+     - A clear that cannot race CLK needs CLK itself, so the worst case is measured and given in
+       ``README.md``. The pulse and RSTB end with that edge, and the reset test shows the logic's
+       outputs defined 1 ns after RSTB falls.
+     - powerup bench rows ``powerup_rstb_clear``, ``powerup_ckg_quiet`` and ``powerup_rstb_held`` at
+       every corner, reset test
+   * - D3
+     - CI took 226 CPU minutes, which on a 2-core machine is past its 120 minutes once the model
+       bench is added, and the channel bench ran 16 runs side by side on cores that signoff gave to
+       four commands.
+     - serious
+     - The channel bench runs its stops one after another, EN rises once the lines' power-up fronts
+       can have died out, the logic's inputs are replayed within 15 mV, the clock gate bench's
+       windows are shorter, and the delay-cell fault is aimed at a short doubler bench.
+     - CPU time of ``.ci/run`` in ``README.md``

@@ -10,10 +10,10 @@ Channel mismatch samples
 
 ``make mismatch`` (``sweeps/mismatch.toml``) runs the channel bench at tt on eight fixed-seed
 mismatch samples, four stops each, with one common offset per sample. The logic runs in d_cosim
-only, because the energy row is judged on the nominal circuit. The run below is that command with
-``-j 1``, on 2026-12-20 on commit 54411c8, with the 48-cell line as a schematic. The logic's gates
-were reworked after it, with the same behaviour at its pins in the logic bench, and the line was
-drawn, and it has not been run again on the extracted 50-cell line.
+only, because the energy row is judged on the nominal circuit. The run below is that command on
+2026-12-21 on commit a227862, on the extracted 50-cell line with the routed logic's pins and the
+1.6/3.2 um CKG driver, eight samples at a time on 8 cores, in 39 minutes of wall time. A stop took
+402 to 626 s of CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -24,58 +24,58 @@ drawn, and it has not been run again on the extracted 50-cell line.
      - First stop's error (LSB)
      - Good conversions
    * - 1
-     - 244, 84, 184, 23
-     - 1.439
-     - 1.296
+     - 243, 86, 184, 25
+     - 0.718
+     - 0.957
      - 4 of 4
    * - 2
-     - 240, 83, 180, 22
-     - 0.526
-     - 0.701
+     - 243, 85, 183, 24
+     - 0.411
+     - 0.058
      - 4 of 4
    * - 3
-     - 242, 84, 183, 23
-     - 1.162
-     - 0.292
+     - 240, 84, 180, 25
+     - 2.121
+     - 1.932
      - 4 of 4
    * - 4
-     - 240, 84, 182, 25
-     - 1.958
-     - 2.611
+     - 242, 86, 183, 25
+     - 1.203
+     - 1.604
      - 4 of 4
    * - 5
-     - 238, 82, 179, 20
-     - 0.940
-     - 1.254
+     - 242, 86, 181, 25
+     - 1.336
+     - 0.993
      - 4 of 4
    * - 6
-     - 239, 82, 180, 23
-     - 1.392
-     - 1.677
+     - 242, 84, 182, 23
+     - 0.405
+     - 0.047
      - 4 of 4
    * - 7
-     - 244, 88, 183, 28
-     - 1.665
-     - 1.405
+     - 244, 88, 182, 28
+     - 2.313
+     - 1.048
      - 4 of 4
    * - 8
-     - 239, 83, 179, 24
-     - 2.125
-     - 1.931
+     - 243, 86, 183, 26
+     - 0.876
+     - 0.952
      - 4 of 4
 
-Every sample converted its four stops, with no stray conversion. The worst fine-code error was
-2.125 LSB and the worst first stop 2.611 LSB, against the 6 LSB rows. On the 64-cell line, four
-samples of an earlier run read at most 0.894 LSB, so the smaller devices of the slower cell show
-here as they do in the gain sigma.
+Every sample converted its four stops, with no stray conversion. The worst fine-code error is
+2.313 LSB (sample 7) and the worst first stop 1.932 LSB (sample 3), against the 6 LSB rows. The run
+of 2026-12-20 on the 48-cell schematic read at most 2.125 and 2.611 LSB.
 
 Stop-time sweep
 ---------------
 
 ``make sweep`` (``sweeps/sweep.toml``) converts 32 stops at tt, in stop groups 1 to 8 of four stops
 each. The stops step through the period by the golden ratio as in the channel bench, whose own four
-stops are group 0. ``signoff sim`` runs the sweep bench once for each group, two groups at a time,
-and each group's four stops are four ngspice runs side by side. The logic runs in d_cosim only,
+stops are group 0. ``signoff sim`` runs the sweep bench once for each group, a group a core, and
+each group's four stops are four ngspice runs one after another. The run below was made before
+that, with two groups at a time and each group's stops side by side. The logic runs in d_cosim only,
 because the energy is not judged here. The fine-code error that a group prints, and that the row
 ``fine_code_sweep`` judges at each group, has that group's own offset removed.
 
@@ -231,6 +231,60 @@ extracted 50-cell line of commit 2e1851b. The extracted 36-cell line of the prev
 17.8 and 21.3 ps.
 ``signoff/pending`` lists that miss. The gain, the synchronizer and the clock gate hold at every
 crossed corner. The synchronizer and clock gate columns are from the earlier ``make crossed`` run,
-on clocked blocks that have not changed since. The idle bench was started at the crossed corners and
-stopped unfinished, and the channel bench was not run at them, both for lack of CPU time, so the
-pulse former and the disabled current are not checked there.
+on clocked blocks that have not changed since.
+
+The idle and channel benches ran at the four corners with sf and fs at 1.08 V, by ``signoff sim
+sweeps/crossed.toml idle channel --corner NAME``, one corner a command and all four at once, on
+2026-12-21 on commit 43d3cc2. The channel bench at fs_cold reached its time limit in that run with
+three stops done, and was run again alone at fs_cold on commit a227862. The circuit is the same in
+both, the extracted 50-cell line with the routed logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature
+     - Codes of the four stops
+     - Fine-code error (LSB)
+     - First stop's error (LSB)
+     - Good conversions
+     - Disabled current (uA)
+     - Change from the 20 ns before
+   * - sf_hot
+     - sf, 1.08 V, 105 C
+     - 249, 92, 192, 32
+     - 1.954
+     - 2.063
+     - 4 of 4
+     - 0.875 (0.591 logic)
+     - 1.98 %
+   * - sf_cold
+     - sf, 1.08 V, -40 C
+     - 251, 91, 188, 30
+     - 1.841
+     - 2.455
+     - 4 of 4
+     - 0.0259 (0.0097 logic)
+     - 17.3 %
+   * - fs_hot
+     - fs, 1.08 V, 105 C
+     - 248, 89, 185, 30
+     - 1.801
+     - 0.979
+     - 4 of 4
+     - 0.647 (0.284 logic)
+     - 2.9 %
+   * - fs_cold
+     - fs, 1.08 V, -40 C
+     - 245, 89, 187, 25
+     - 2.138
+     - 1.001
+     - 4 of 4
+     - 0.0244 (0.0078 logic)
+     - 14.4 %
+
+Every stop converted at all four corners, with no stray conversion, and the worst fine-code error is
+2.138 LSB at fs_cold against the 6 LSB row. The disabled current is at most 0.875 uA against 5 uA.
+It was still falling at the end of the 80 ns run, by 2 to 3 % at 105 C and by 14 to 17 % at -40 C,
+where it is only 25 nA, so these figures are upper bounds of the settled current. The project's
+own 1 % row on that change is judged only at ff, 1.32 V, 105 C, where the current is largest.

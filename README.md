@@ -274,11 +274,16 @@ FOLDER`, where FOLDER is a `stopN` folder of a `signoff sim` run of the channel.
 
 ## Known limitations
 
-- After power-up each delay line settles through fronts that can take two passes of the line, and
-  BUSY keeps SEN low until they have died out. EN must come after that for the
-  first stop to be converted 3 periods later.
-- The clock receiver's EN flip-flop has no reset. Until the first falling CLK edge after power-up it
-  can come up enabled and pass one CKG pulse.
+- After power-up each delay line settles through fronts that can take two passes of the line
+  (41.5 ns at ss_hot), and BUSY keeps SEN low until they have died out. EN must come after that for
+  the first stop to be converted 3 periods later.
+- The clock receiver's EN flip-flop has no reset, so it can come up enabled, with RSTB released, and
+  pass one CKG pulse until the first falling CLK edge. The powerup bench starts from that state with
+  the CLK pin high. The pulse ends 0.09 to 0.22 ns after that edge and RSTB falls 0.26 to 0.65 ns
+  after it at the four corners, and neither moves again while EN stays low (CI run named under
+  Results). If the pulse rises during the supply ramp, the logic can take it as one clock edge out
+  of reset, so its outputs, DONE and RAW_VALID among them, can hold any value until RSTB falls. The
+  reset test shows every output defined 1 ns after RSTB falls, whatever the registers held.
 - Counted to re-arming on the routed logic, the energy row is missed (see Results), and the logic
   takes about 22 pJ against its 17.5 pJ budget.
 - The flow's SPEF is extracted with the kit's one set of RC rules, at nominal wiring, and the flow
