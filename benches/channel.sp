@@ -56,7 +56,9 @@ Xld13 ld13 code7 vddb 0 sg13g2_inv_1
 
 .save v(clk) v(en) v(stop) v(ckg) v(rstb) v(y) v(busy) v(sen) v(done) v(rv) v(raw0) v(raw1) v(raw2)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdda)
-.tran 20p {tstop} 0 50p uic
+* A 100 ps step cap moved a code by at most 1 LSB on three stops, as much as moving EN by 20 ns
+* does, and saves about a sixth of the CPU time against 50 ps.
+.tran 20p {tstop} 0 100p uic
 
 * The run ends TAIL periods after DONE (hemistep.channel.run_end), which covers the re-arm, the armed
 * periods after it and the start of any conversion that follows with no stop.

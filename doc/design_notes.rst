@@ -1080,7 +1080,16 @@ Time step cap of the channel and logic runs
 Both the channel run and the logic's run cap the time step at 50 ps. Stop 1 at tt of the CI run of
 commit 9b86886 was run again by hand with a 200 ps cap. The channel run took 374 CPU seconds, against
 436 s in the ``signoff sim`` run of commit df500c4, but its eighth count came out 3 in place of 4
-and the code 87 in place of 86, and the logic's run stopped on a time step too small at 222 ns. Both runs keep the 50 ps cap, and CI's CPU time stays over its 200 minutes.
+and the code 87 in place of 86, and the logic's run stopped on a time step too small at 222 ns. Both
+runs kept the 50 ps cap then.
+
+Moving EN from 57.5 to 37.5 ns, which leaves the circuit in the same settled state at EN, moved stop
+1 at tt from code 86 to 85 (CI runs of commits ea5af89 and 6cbe4fc). The last counts of a
+conversion carry the first residue amplified 64 and 128 times, so the code's last LSB follows the
+simulator's time points. With a 100 ps cap on the channel run alone, stop 1 at tt read 86 against
+85, stop 0 at ss_hot 252 against 252 and stop 3 at ss_cold 32 against 33, in 20 %, 15 % and 13 %
+less CPU time (three pairs run side by side on commit 6cbe4fc). That is the same size of change, so
+the channel run now caps its step at 100 ps and the logic's run keeps 50 ps.
 
 Channel run too short for the longest conversion
 ------------------------------------------------
@@ -1135,11 +1144,17 @@ unless named:
      - 265 and 237 against 298 s
      - 22.151 and 22.088 pJ against 22.118 pJ and the same code, 15 mV taken
    * - doubler_mc from an operating point at full supply, first pulse at 3 ns in place of 24 ns
-     - half the CPU time at tt, each sample's gain within 0.0006 of the ramped run's
+     - 218 s for the 30 samples at tt, against 437 s in a CI run under a heavier load, each sample's gain within 0.0006 of the ramped run's
      - the operating point failed on 6 of 30 samples at ss_cold, so the supply still ramps
    * - clock_gate windows 3 1/16 periods apart in place of 6 1/16, EN high one to two periods
      - 266 ns of run in place of 501 ns
      - narrowest pulse 2.4754 ns against 2.4747 ns at tt, taken
+   * - 100 ps step cap on the channel run in place of 50 ps, the logic's run at 50 ps
+     - 418 against 522 s, 299 against 353 s at ss_hot and 340 against 394 s at ss_cold
+     - codes moved by at most 1 LSB (Time step cap of the channel and logic runs), taken
+   * - doubler_mc from an operating point that holds the line at rest, first pulse at 3 ns
+     - 14.2 against 16.6 s on one sample at ss_cold, both at once
+     - sigma over mean 0.372 % against 0.375 % at ss_cold, but each gain 0.001 higher on average, so not taken
    * - fault_delay_cell aimed at a row of its own on the doubler_mc deck with nominal devices, in place of the doubler bench's gain
      - four runs of 50 ns in place of four of 344 ns
      - the planted cell reads a gain of 1.8601 there at tt against 2.003 unpatched, taken
@@ -1151,3 +1166,11 @@ once, and signoff stopped the channel bench at its 50-minute limit in all eight 
 fs_cold, each with three stops done. The configurations outside CI now give it 100 minutes, as CI's
 does. A logic run that starts at the stop cannot be had without the logic's state there, and the
 replay already starts two periods before EN, five periods before the stop in three of the four runs.
+
+Power-up rows read as unit slips
+--------------------------------
+
+The first CI run with the powerup bench (commit 6cbe4fc) failed its two quiet rows, because signoff
+takes a figure of 1.8 mV against a 100 mV limit for one printed without its prefix. The bench now
+lists both figures in ``as_printed``. The ``signoff sim`` runs before it had been read only for the
+first row, and that CI run stopped before the drawn line's configuration.
