@@ -1077,7 +1077,7 @@ select on a function call, so the reset test did not compile. It is now the redu
 Time step cap of the channel and logic runs
 -------------------------------------------
 
-Both the channel run and the logic's run cap the time step at 50 ps. Stop 1 at tt of the CI run of
+Both the channel run and the logic's run capped the time step at 50 ps. Stop 1 at tt of the CI run of
 commit 9b86886 was run again by hand with a 200 ps cap. The channel run took 374 CPU seconds, against
 436 s in the ``signoff sim`` run of commit df500c4, but its eighth count came out 3 in place of 4
 and the code 87 in place of 86, and the logic's run stopped on a time step too small at 222 ns. Both
@@ -1166,6 +1166,12 @@ once, and signoff stopped the channel bench at its 50-minute limit in all eight 
 fs_cold, each with three stops done. The configurations outside CI now give it 100 minutes, as CI's
 does. A logic run that starts at the stop cannot be had without the logic's state there, and the
 replay already starts two periods before EN, five periods before the stop in three of the four runs.
+
+The CI run of commit 25d729f took 195 CPU minutes on a clean clone, 121 of them in the channel bench
+(26 in the logic's runs) and 34 in doubler_mc, in 39 minutes of wall time. Its codes at tt are those
+of the CI run of commit ea5af89, and stop 1 reads 41.61 pJ against 41.77 pJ (19.51 against 19.65 pJ
+in the channel and 22.10 against 22.12 pJ in the logic), from the step cap and the replay's
+tolerance. The model bench will need more room than the 5 minutes left.
 
 Power-up rows read as unit slips
 --------------------------------

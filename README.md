@@ -63,9 +63,8 @@ The delay line of both doublers is simulated from its drawn layout, extracted by
 capacitance only, in every bench that contains it, and the logic is simulated from its routed
 netlist with the wiring of the flow's SPEF wherever it runs on transistors or loads the channel.
 The other analog blocks are simulated from their schematics. All figures come from the CI run of
-`.ci/run` on 2026-12-21 on a clean clone of commit 9b86886 with an empty HOME, with trapezoidal
-integration at reltol = 1e-3. The CI run of commit ea5af89, which changed only comments and notes,
-read the same figures.
+`.ci/run` on 2026-12-21 on a clean clone of commit 25d729f with an empty HOME, with trapezoidal
+integration at reltol = 1e-3.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -74,10 +73,10 @@ read the same figures.
 | Doubler residual after offset and gain removal | at most 15 ps rms | extracted line | 7.3 | 8.4 | 9.3 | 5.1 |
 | Line span at the fast corner | at least 7.5 ns | extracted line | | | | 8.76 |
 | Doubler gain sigma over mean, 30 mismatch samples | at most 0.5 % | extracted line | 0.292 % | 0.366 % | 0.375 % | 0.203 % |
-| Fine-code error, four stops | at most 6 LSB | extracted line | 0.45 | 0.42 | 0.88 | 0.65 |
-| Fine-code error of the first stop after enable | at most 6 LSB | extracted line | 0.60 | 0.14 | 0.35 | 0.00 |
+| Fine-code error, four stops | at most 6 LSB | extracted line | 0.50 | 0.57 | 1.03 | 1.13 |
+| Fine-code error of the first stop after enable | at most 6 LSB | extracted line | 0.66 | 0.76 | 1.30 | 0.69 |
 | Good conversions of four stops, none extra | exactly 4 | extracted line | 4 | 4 | 4 | 4 |
-| Energy per conversion, stop to re-arming, worst of four stops | at most 40 pJ | extracted line, routed logic | 41.77, not met | | | |
+| Energy per conversion, stop to re-arming, worst of four stops | at most 40 pJ | extracted line, routed logic | 41.61, not met | | | |
 | Disabled supply current at 1.32 V, 105 C | at most 5 uA | extracted line, routed logic | | | | 3.48 (2.04 logic) |
 | Logic bench, failed checks | 0 | RTL | 0 | | | |
 | Outputs unknown after reset in Icarus | 0 | RTL | 0 | | | |
@@ -85,16 +84,23 @@ read the same figures.
 | Worst setup slack of the logic, slow and fast, 5 % derate | at least 0 ns | routed logic | 0.758 (slow) | | | |
 | Worst hold slack of the logic, slow and fast, 5 % derate | at least 0 ns | routed logic | 0.039 (fast) | | | |
 | Change of the disabled current over the 20 ns before | at most 1 % | extracted line, routed logic | | | | 0.47 % |
-| Latest edge of Y after CKG rises | at most 0.6 ns | extracted line | 0.110 | 0.172 | 0.172 | 0.074 |
+| Latest edge of Y after CKG rises | at most 0.6 ns | extracted line | 0.109 | 0.172 | 0.172 | 0.073 |
 | Earliest edge of Y after CKG rises | at least 0.03 ns | extracted line | 0.083 | 0.134 | 0.136 | 0.057 |
-| Latest release of RSTB after CKG rises | at most 0.6 ns | extracted line | 0.172 | 0.269 | 0.271 | 0.114 |
-| Earliest release of RSTB after CKG rises | at least 0.03 ns | extracted line | 0.171 | 0.269 | 0.271 | 0.113 |
+| Latest release of RSTB after CKG rises | at most 0.6 ns | extracted line | 0.171 | 0.271 | 0.272 | 0.114 |
+| Earliest release of RSTB after CKG rises | at least 0.03 ns | extracted line | 0.171 | 0.270 | 0.271 | 0.113 |
 | Synchronizer first stage settled after the falling edge | at most 2300 ps | schematic | 583 | 818 | 1019 | 269 |
-| Narrowest CKG pulse over 16 EN phases | at least 2 ns | schematic | 2.475 | 2.462 | 2.459 | 2.485 |
+| Narrowest CKG pulse over 16 EN phases | at least 2 ns | schematic | 2.475 | 2.463 | 2.459 | 2.486 |
+| Doubler gain from a 2.5 ns and a 7.5 ns pulse, nominal devices | 1.98 to 2.02 | extracted line | 2.0030 | 2.0003 | 2.0036 | 2.0023 |
+| Power-up, RSTB low after the first falling CLK edge | at most 2 ns | schematic | 0.39 | 0.63 | 0.65 | 0.26 |
+| Power-up, highest CKG over the next four periods | at most 100 mV | schematic | 1.5 | 1.5 | 1.4 | 1.8 |
+| Power-up, highest RSTB over the next four periods | at most 100 mV | schematic | 0.03 | 0.02 | 0.02 | 0.04 |
 
 The first fifteen rows are locked, the second one in the drawn line's own configuration, which also
 passed DRC and LVS in that run and signed off. The other rows are the project's own. The port-delay
-rows hold the channel to the input delays that `flow/constraint.sdc` gives the logic. The corners
+rows hold the channel to the input delays that `flow/constraint.sdc` gives the logic. The doubler
+pair row is the short bench that the planted delay-cell fault is aimed at, and the power-up rows are
+described under Known limitations, with a fourth row that checks that the bench starts with CKG and
+RSTB high. The corners
 are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C,
 and 105 C for the disabled current), with worst-case passives at ss and best-case at ff. All three
 planted faults were caught in that run. The model's rows are not built yet.
@@ -109,14 +115,14 @@ df500c4) over stop 1's periods, and the doublings are the rest.
 
 | Part | Energy at tt |
 |---|---|
-| Channel, from the channel bench's supply | 19.65 pJ |
+| Channel, from the channel bench's supply | 19.51 pJ |
 | of which the clocked analog parts with the routed CKG load | about 4.8 pJ |
-| of which the doublings and the rest, by difference | about 14.8 pJ |
-| Routed logic with its wiring, on transistors | 22.12 pJ |
-| Whole channel | 41.77 pJ |
+| of which the doublings and the rest, by difference | about 14.7 pJ |
+| Routed logic with its wiring, on transistors | 22.10 pJ |
+| Whole channel | 41.61 pJ |
 | A period while armed and waiting for a stop, channel and logic | 0.133 pJ |
 
-The energy row is missed by 1.8 pJ after four recorded attempts (`doc/design_notes.rst`, Energy to
+The energy row is missed by 1.6 pJ after four recorded attempts (`doc/design_notes.rst`, Energy to
 re-arming on the routed logic), so it stands in `signoff/pending` with that figure. The logic takes
 22.1 pJ against the 17.5 pJ that the plan gives it. In a replay with each cell class on its own
 supply (the routed netlist of commit df500c4 over stop 1 of the channel run at tt of commit 11e21f0,
@@ -124,7 +130,10 @@ and again without its wire capacitances), its 23 flip-flops took 9.7 pJ, its fiv
 5.0 pJ and the wiring 1.8 pJ of 22.1 pJ.
 Rows and aims still open, with their figures and reasons, are listed in `signoff/pending`, which CI
 prints. The runs outside CI (`make mismatch`, `make crossed`, `make sweep`) are recorded in
-`doc/runs.rst`. They were last made before the logic was routed and the CKG driver resized.
+`doc/runs.rst`. `make mismatch` and the idle and channel benches at the crossed corners with sf and
+fs were run on the extracted line with the routed logic (commits 43d3cc2 and a227862), with the
+channel's 50 ps step cap of that time, and every stop converted. The sweep and the other crossed
+benches were last run before the logic was routed.
 
 ## Changes from the 0.35 um original
 
@@ -197,30 +206,31 @@ are from the CI run named under Results.
 
 ## CPU time
 
-One thread per ngspice run, on this machine (8 cores), from the CI run named under Results. That
-run's benches shared the machine at a load of about 16, so the wall times below read about twice
-the CPU time, and where a deck prints no CPU time its wall time is given.
+One thread per ngspice run, on this machine (8 cores), from the CI run named under Results. Where a
+deck prints no time, the wall time between its deck and its log is given. The CPU time of a run
+grows with the machine's load by up to a quarter (`doc/design_notes.rst`, CPU time of CI).
 
 | Bench | What one run simulates | Time of one run |
 |---|---|---|
-| doubler | 24 widths and the 12 ns span pulse, 344 ns | 97 to 115 s of wall time |
-| doubler_mc | one mismatch sample, 50 ns (30 samples at each corner) | 9 to 28 s, 14 s on average |
-| channel | four stops, one ngspice process each, 250 to 290 ns each | 353 to 572 s a stop |
-| channel, logic at tt | the routed logic from two periods before EN over each stop's run | 405 to 505 s a stop |
-| idle | 80 ns disabled, logic in reset, 20 ps steps | 886 s |
-| sync | 12 bisection runs and 61 steps of 1 ps, 7 ns each | 362 to 403 s of wall time |
-| clock_gate | 16 enable phases, 501 ns | 287 to 332 s of wall time |
+| doubler | 24 widths and the 12 ns span pulse, 344 ns | 113 to 132 s of wall time |
+| doubler_mc | one mismatch sample, 50 ns (30 samples at each corner) | 12.5 to 22 s, 17 s on average |
+| doubler_pair | the doubler_mc deck on nominal devices | 12 to 18 s |
+| channel | four stops one after another, 240 to 300 ns each, 100 ps step cap | 283 to 494 CPU seconds a stop |
+| channel, logic at tt | the routed logic from two periods before EN over each stop's run, beside the next stop | 350 to 461 CPU seconds a stop |
+| idle | 80 ns disabled, logic in reset, 20 ps steps | 314 s |
+| sync | 12 bisection runs and 61 steps of 1 ps, 7 ns each | 123 to 146 s of wall time |
+| clock_gate | 16 enable phases, 266 ns | 52 to 59 s of wall time |
+| powerup | the clock receiver from its worst power-up state, 26 ns | 5 to 7 s |
 | logic | Verilator build and 522 cases | about 13 s, mostly the build |
 | reset | Icarus compile and 34 periods from power-up through a reset | under 0.1 s |
 | flow | `make flow routed` on two threads, then the flow bench | about 75 s, and 2 s for the bench |
 
-The whole CI run took 37 minutes of wall time on 8 cores and 225 CPU minutes (user and system time
-of `.ci/run` and everything it started, 13,485 s), on 2026-12-21 on a clean clone with the package
-installs (38.5 minutes and 226 CPU minutes for commit ea5af89). That is over the 200 CPU minutes
-in which CI would end on a 2-core machine, so it is
-listed in `signoff/pending`. The channel bench takes 150 of those minutes. `make sweep` took 41
-minutes on 8 cores before the logic was routed, and the layout, DRC, LVS and extraction of the line
-take under 20 s.
+The whole CI run took 39 minutes of wall time on 8 cores and 195 CPU minutes (user and system time
+of `.ci/run` and everything it started, 11,700 s), on 2026-12-21 on a clean clone of commit 25d729f
+with the package installs. The channel bench takes 121 of those minutes, 26 of them in the logic's
+runs, and doubler_mc 34. On 2 cores the same work would take about 98 minutes, inside CI's 120.
+`make mismatch` took 39 minutes on 8 cores and `make sweep` 41 minutes before the logic was routed.
+The layout, DRC, LVS and extraction of the line take under 20 s.
 
 ## Building and testing
 
@@ -297,3 +307,7 @@ FOLDER`, where FOLDER is a `stopN` folder of a `signoff sim` run of the channel.
   measured on the first cut (2.3 % and 12.4 fF), not on the drawn cell.
 - The four stop phases of a run read a 3 % high loop gain as only 1.6 LSB, so that case is a listed
   miss of the tests.
+- A code's last LSB follows the simulator's time points, because the last counts carry the first
+  residue amplified 64 and 128 times. Runs that differ only in EN's time or in the step cap read
+  codes 1 LSB apart on some stops (`doc/design_notes.rst`, Time step cap of the channel and logic
+  runs).
