@@ -1123,7 +1123,8 @@ went side by side among the other benches. The CPU time of a run grows with the 
 channel run of stop 1 at tt took 387 CPU seconds with eight runs on the 8 cores and 485 s in that CI
 run, and the logic's run of the same stop 298 s with six runs against 583 s in CI. A doubler_mc
 sample took 10.9 s alone and 11.9 s with eight at once. These were tried, each on stop 1 at tt
-unless named:
+unless named, in ngspice runs by hand or ``signoff sim`` runs on the extracted line and the routed
+logic of commits 225a632 to 6cbe4fc, all of the same circuit:
 
 .. list-table::
    :header-rows: 1
