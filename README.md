@@ -6,6 +6,7 @@ period of the 200 MHz reference to 8 bits (1 LSB = 19.53 ps), with no bias, no c
 lookup table. It is a cyclic Nutt-method interpolator with a calibration-free 2x time amplifier made
 of two pulse-width doublers, carried from 0.35 um CMOS at 3.3 V and 100 MHz to `sg13_lv` devices at
 1.2 V and 200 MHz. The same channel serves as Start and Stop interpolator, so its fixed offsets cancel.
+The full datasheet is `doc/datasheet.rst`.
 
 ```
  CLK ─> hs_clock_rx ─CKG─────────────┬────────────────────────────┐
