@@ -1,8 +1,6 @@
 `default_nettype none
 
-// Code register and RAW, loaded on each Y edge that ends a cycle with 2 CODE + N in odd
-// cycles and 2 CODE - N in even ones. N is zero outside the period of a load, so no carry
-// moves between loads.
+// Code register and RAW, loaded with 2 CODE + N in odd cycles and 2 CODE - N in even ones
 
 module hs_counter (
     input  logic       code_clk,
