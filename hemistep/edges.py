@@ -108,19 +108,22 @@ def narrowest(time, clock, enable, supply):
     return min(widths), len(pulses)
 
 
+def settle(columns, where):
+    """Supply as settled at the end of the run, and the columns from the end of its ramp."""
+    supply = float(columns["v(vdd)"][-1])
+    if not 0.9 < supply < 1.5:
+        raise ValueError(f"supply of {supply} V at the end of {where}")
+
+    # skip the supply ramp, during which every node rises with VDD
+    start = np.argmax(columns["v(vdd)"] > 0.99 * supply)
+    return supply, {name: values[start:] for name, values in columns.items()}
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[1] if len(argv) > 1 else os.path.join(folder, FILE)
-    columns = read_columns(path)
-
-    # the supply as settled at the end of the run
-    supply = float(columns["v(vdd)"][-1])
-    if not 0.9 < supply < 1.5:
-        raise ValueError(f"supply of {supply} V at the end of {path}")
-
-    # skip the supply ramp, during which every node rises with VDD
-    settled = np.argmax(columns["v(vdd)"] > 0.99 * supply)
-    time, clock, enable = (columns[name][settled:] for name in ("time", "v(ckg)", "v(en)"))
+    supply, columns = settle(read_columns(path), path)
+    time, clock, enable = (columns[name] for name in ("time", "v(ckg)", "v(en)"))
 
     width, count = narrowest(time, clock, enable, supply)
     print(f"ckg_pulses = {count}")
