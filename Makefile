@@ -23,12 +23,14 @@ help:
 	@echo "make layout     the delay line drawn in Magic, as GDS"
 	@echo "make flow       the logic placed and routed by ORFS; make routed, its netlist and wiring as SPICE"
 	@echo "make picture    doc/hs_delay_line.png, the left end of the drawn line"
+	@echo "make plots      the datasheet plots in doc/ from a sign-off run: make plots RUN=build/signoff/hemistep LABEL='CI run of commit 9318ca1, tt'"
 	@echo "make clean      remove build/"
 
 include mk/logic.mk
 include mk/netlist.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/plots.mk
 
 all: channel
 

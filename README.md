@@ -246,8 +246,8 @@ The project needs these tools on the machine:
 | Yosys with `read_slang` | the logic's synthesis, inside the flow and in `make netlist` |
 | OpenROAD 26Q2 with the ORFS flow at `$FLOW_HOME`, and KLayout | the logic placed and routed on the kit's cells (`make flow`), and its timing in the flow bench |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models, standard cells, Magic's device generators and the KLayout rule deck |
-| KLayout's Python module in `$PYTHON_EXE` | the layout picture (`make picture`), not needed by CI |
-| Python 3.11 with numpy and pytest (`requirements.txt`) | measurement scripts and their tests |
+| KLayout's Python module in `$PYTHON_EXE` | the layout picture (`make picture`, `make plots`), not needed by CI |
+| Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`) | measurement scripts, the datasheet plots and their tests |
 
 Two commands do the work on a fresh machine, and a third runs the 32-stop sweep outside CI:
 
@@ -266,6 +266,13 @@ A recorded channel run can be replayed through another logic netlist, for exampl
 `make netlist`, with `python3 -m hemistep.replay FOLDER --netlist FILE --header FILE --init FILE --out
 FOLDER`, where FOLDER is a `stopN` folder of a `signoff sim` run of the channel.
 
+The datasheet plots are drawn from a sign-off build folder into `doc/` by `make plots
+RUN=build/signoff/hemistep LABEL="CI run of commit 9318ca1, tt"`. It writes `doubler.png`,
+`clock_gate.png`, `code_error.png` and the layout picture, and fails with no plot written if an
+input is missing or unreadable. Each plot carries the label and says whether it shows the schematic,
+the extracted line or the model. Single plots can be drawn anywhere with `python3 -m hemistep.plots
+RUN OUT --run LABEL --plot doubler`.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -275,7 +282,7 @@ FOLDER`, where FOLDER is a `stopN` folder of a `signoff sim` run of the channel.
 | `flow/` | the logic's ORFS configuration, its constraints and the clock-tree hooks |
 | `layout/` | the delay line's Magic script and the script that draws its picture |
 | `benches/` | ngspice decks, the logic's Verilator bench and the SPAD front-end bench model |
-| `hemistep/` | measurement scripts: doubler fit, fine-code figures, channel runs, clock-gate pulses, the logic bench, the netlist converters, the flow bench and the logic's energy |
+| `hemistep/` | measurement scripts: doubler fit, fine-code figures, channel runs, clock-gate pulses, the logic bench, the netlist converters, the flow bench, the logic's energy and the datasheet plots |
 | `tests/` | pytest tests of the measurement scripts, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | configurations of the runs outside CI (`make mismatch`, `make crossed`, `make sweep`) |
