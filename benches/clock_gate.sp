@@ -41,7 +41,7 @@ Crstb rstb vss 10f $ clear gates in the pulse former and wire, estimate
 Xpins ckg rstb vss vss vdd vss hs_logic_pins
 
 * Gear integration at reltol = 1e-4, because with trapezoidal integration (and with gear at
-* reltol = 1e-3) runs stopped on a time step too small at the CLK falling edge 158.5 ns in.
+* reltol = 1e-3) runs stopped on a time step too small at a CLK falling edge.
 .option method=gear reltol=1e-4
 
 .control

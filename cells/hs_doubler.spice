@@ -10,7 +10,7 @@
 * 140 ps at tt, so they cross mid-rail together and are driven on from about mid-rail. When IN
 * rises the window is shorter than the gate delays and eq stays under 0.3 V. Sharing at that
 * edge as well saved more energy but raised the error of period 2 tau at the sf and fs corners
-* to 26 to 30 ps.
+* to 21 to 30 ps.
 XNA a IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on the kit gate that drives IN
 XPA a IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

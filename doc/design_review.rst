@@ -22,9 +22,9 @@ part is not built yet, the row says so and ``signoff/pending`` holds it.
      - The ninth fall of TB toggles X once more, and a conversion with no stop follows (about half
        of all stops at tt).
      - serious
-     - LAST rises after the seventh edge of Y. A falling-edge flip-flop in ``hs_pulse_former`` then
-       holds A's input low from the first falling edge after the eighth, so the ninth residue is never
-       doubled and X toggles exactly nine times.
+     - LAST rises after the seventh edge of Y. A NOR latch in ``hs_pulse_former``, set on the first
+       falling CKG edge after the eighth edge and cleared with SEN, then holds A's input low, so the
+       ninth residue is never doubled and X toggles exactly nine times.
      - channel bench, ``good_conversions`` (a phantom DONE, or an edge of Y after DONE with no stop,
        makes it 5), every run going on for eight periods after DONE
    * - 2

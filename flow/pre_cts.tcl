@@ -45,7 +45,7 @@ set ::env(CTS_ARGS) [list \
 
 # The stock step clones clock inverters next to their registers so that a tree need not
 # buffer inverted clocks. Every clone on a free-running or gated clock toggles with it, and
-# only count_clk may carry a tree, so the inverters stay as synthesis left them.
+# only a gated net past the fanout limit may carry a tree, so the inverters stay as synthesis left them.
 rename repair_clock_inverters {}
 proc repair_clock_inverters { args } {
   puts "clock inverters left as synthesized"
