@@ -134,20 +134,22 @@ tran 50p 343.6n
 meas tran vsup find v(vdd) at=20n
 let half = vsup / 2
 
-* widths, and the doubler's energy from each rising input edge to the next
+* widths, delays from IN to OUT, and the doubler's energy from each rising input edge to the next
 * A measure that fails keeps its old value, so each is cleared first and checked.
 let k = 1
 while k le 24
   let win = 0
   let wout = 0
+  let delay = 0
   let tstart = 0
   let tnext = 0
   meas tran win trig v(in) val=$&half rise=$&k td=23n targ v(in) val=$&half fall=$&k td=23n
   meas tran wout trig v(out) val=$&half rise=$&k td=23n targ v(out) val=$&half fall=$&k td=23n
+  meas tran delay trig v(in) val=$&half rise=$&k td=23n targ v(out) val=$&half rise=$&k td=23n
   meas tran tstart when v(in)=$&half rise=$&k td=23n
   let knext = k + 1
   meas tran tnext when v(in)=$&half rise=$&knext td=23n
-  if win le 0 or wout le 0 or tnext le tstart
+  if win le 0 or wout le 0 or delay le 0 or tnext le tstart
     echo "error: pulse $&k was not measured"
   end
   let opening = tstart - 0.5n
@@ -156,6 +158,7 @@ while k le 24
   let energy = -charge * vsup * 1e12
   echo "win$&k = $&win"
   echo "wout$&k = $&wout"
+  echo "delay$&k = $&delay"
   echo "energy$&k = $&energy"
   let k = k + 1
 end

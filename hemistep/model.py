@@ -45,13 +45,31 @@ class Doubler:
 
 
 @dataclass(frozen=True)
+class Delays:
+    """Delays of the gates around the doublers, and of each doubler from IN to OUT, in seconds."""
+
+    clock: float = 0.0
+    clock_to_y: float = 0.0
+    stop_to_x: float = 0.0
+    x_to_r: float = 0.0
+    y_to_r: float = 0.0
+    ain_rise: float = 0.0
+    ain_fall: float = 0.0
+    bin_rise: float = 0.0
+    bin_fall: float = 0.0
+    tb_to_x: float = 0.0
+    doubler: float = 0.0
+
+
+@dataclass(frozen=True)
 class Channel:
-    """Doublers A and B, the cell delay and the rms jitter that one cell crossing adds."""
+    """Doublers A and B, the cell delay, the rms jitter of one cell crossing and the loop's delays."""
 
     first: Doubler
     second: Doubler
     cell_delay: float
     jitter: float = 0.0
+    delays: Delays = Delays()
     period: float = PERIOD
     cycles: int = BITS
 
@@ -73,27 +91,34 @@ def doubling_jitter(channel, width, rng):
 
 
 def convert(channel, phase, rng=None):
-    """One conversion of a stop at phase (0 to 1) after a rising clock edge."""
-    period = channel.period
-    x = phase * period
-    y = next_rising_after_fall(x, period)
+    """One conversion of a stop at phase (0 to 1) after a rising edge of CLK."""
+    period, delay = channel.period, channel.delays
+
+    def following_y(x):
+        # Y at the first rising CKG edge at least half a period after X
+        return next_rising_after_fall(x, period, delay.clock) + delay.clock_to_y
+
+    x = phase * period + delay.stop_to_x
+    y = following_y(x)
     result = Conversion([], 0)
     for _ in range(channel.cycles):
-        # R = X xor Y, doubled by A
-        residue = y - x
-        first = channel.first.output(residue) + doubling_jitter(channel, residue, rng)
+        # R = X xor Y gates AIN, doubled by A
+        rise = x + delay.x_to_r + delay.ain_rise
+        width_a = y + delay.y_to_r + delay.ain_fall - rise
+        end_a = rise + delay.doubler + channel.first.output(width_a) + doubling_jitter(channel, width_a, rng)
 
-        # B from the edge of Y until A's pulse ends, doubled
-        width = first - residue
-        second = channel.second.output(width) + doubling_jitter(channel, width, rng)
+        # BIN from the fall of R until A's pulse ends, doubled by B
+        rise = y + delay.y_to_r + delay.bin_rise
+        width_b = end_a + delay.bin_fall - rise
+        end_b = rise + delay.doubler + channel.second.output(width_b) + doubling_jitter(channel, width_b, rng)
 
-        # TB falls and toggles X, Y follows at a rising edge at least half a period later
-        x = y + second
-        following = next_rising_after_fall(x, period)
+        # TB falls and toggles X
+        x = end_b + delay.tb_to_x
+        following = following_y(x)
         result.counts.append(round((following - y) / period))
-        result.residues.append(residue)
-        result.errors_first.append(float(channel.first.error(residue)))
-        result.errors_second.append(float(channel.second.error(width)))
+        result.residues.append(width_a)
+        result.errors_first.append(float(channel.first.error(width_a)))
+        result.errors_second.append(float(channel.second.error(width_b)))
         y = following
 
     result.code = code_of(result.counts)
@@ -110,13 +135,9 @@ def rms(values):
 
 
 def code_offset(model_codes, transistor_codes):
-    """Whole-LSB offset that brings the model's codes onto the transistors', the mean of their difference.
-
-    The channel's fixed delays (clock receiver, accept flip-flop, gates) shift every code alike and are
-    not in the cycle equations, and Start and Stop cancel them.
-    """
+    """Mean difference of the transistors' codes from the model's, in LSB, wrapped about zero."""
     differences = [wrap(t - m) for m, t in zip(model_codes, transistor_codes)]
-    return round(sum(differences) / len(differences))
+    return sum(differences) / len(differences)
 
 
 def agreement(model_rms, transistor_rms):

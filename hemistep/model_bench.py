@@ -1,6 +1,7 @@
 """Model bench: noise of one delay cell, the doubler sweep and the channel's four stops, then the model."""
 
 import argparse
+import dataclasses
 import csv
 import json
 import math
@@ -21,8 +22,11 @@ from .fine_code import FULL, errors, ideal_code, wrap
 ROOT = Path(__file__).resolve().parent.parent
 NOISE_DECK = ROOT / "benches" / "delay_cell_noise.sp"
 DOUBLER_DECK = ROOT / "benches" / "doubler.sp"
+LOOP_DECK = ROOT / "benches" / "loop_delays.sp"
 NOISE_FIGURES = ("vm_v", "noise_mv", "slope_rise_v_per_ns", "slope_fall_v_per_ns", "tau_s")
+LOOP_FIGURES = tuple(f"{name}_s" for name in model.Delays.__dataclass_fields__ if name != "doubler")
 LINE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", re.M)
+DELAY = re.compile(r"^\s*delay(\d+)\s*=\s*(\S+)", re.M)
 TRIALS = 4000
 
 
@@ -70,29 +74,51 @@ def simulate(place, log_name="run.log"):
 
 
 def block_runs(folder, header, netlist):
-    """Noise run and doubler sweep: the figures of one cell and the doubler's record."""
-    noise_place, doubler_place = folder / "noise", folder / "doubler"
-    for place, deck in ((noise_place, NOISE_DECK), (doubler_place, DOUBLER_DECK)):
-        place.mkdir(parents=True, exist_ok=True)
-        write_deck(deck, place, header, netlist)
+    """Noise run, loop delays and doubler sweep: the figures of one cell, the gates' delays and the doubler's record."""
+    places = {name: folder / name for name in ("noise", "loop", "doubler")}
+    for name, deck in (("noise", NOISE_DECK), ("loop", LOOP_DECK), ("doubler", DOUBLER_DECK)):
+        places[name].mkdir(parents=True, exist_ok=True)
+        write_deck(deck, places[name], header, netlist)
 
-    text, noise_seconds = simulate(noise_place)
-    cell = read_figures(text, NOISE_FIGURES, noise_place / "run.log")
-    _, doubler_seconds = simulate(doubler_place)
-    record = read_record(doubler_place / "run.log")
-    return cell, record, {"noise": noise_seconds, "doubler": doubler_seconds}
+    seconds = {}
+    text, seconds["noise"] = simulate(places["noise"])
+    cell = read_figures(text, NOISE_FIGURES, places["noise"] / "run.log")
+    text, seconds["loop"] = simulate(places["loop"])
+    loop = read_figures(text, LOOP_FIGURES, places["loop"] / "run.log")
+    text, seconds["doubler"] = simulate(places["doubler"])
+    record = read_record(places["doubler"] / "run.log")
+    loop["doubler_s"] = doubler_delay(text, places["doubler"] / "run.log")
+    return cell, loop, record, seconds
 
 
-def parameters(cell, record):
-    """The model's channel from the cell's noise and edges and the doubler's record."""
+def doubler_delay(text, source):
+    """Mean delay from IN rising to OUT rising over the doubler sweep's pulses."""
+    found = {}
+    for index, value in DELAY.findall(text):
+        try:
+            found[int(index)] = float(value)
+        except ValueError:
+            raise model.ModelError(f"{source}: delay{index} is not a number: {value}") from None
+    if sorted(found) != list(range(1, len(found) + 1)) or len(found) < 3:
+        raise model.ModelError(f"{source}: the doubler's delays are missing or out of order")
+    values = np.array(list(found.values()))
+    if not np.all((values > 0) & np.isfinite(values)):
+        raise model.ModelError(f"{source}: a doubler delay is not a positive number")
+    return float(values.mean())
+
+
+def parameters(cell, record, loop=None):
+    """The model's channel from the cell's noise and edges, the loop's delays and the doubler's record."""
     doubler, left = model.fit_doubler(record["win"], record["wout"], 2 * cell["tau_s"])
     problems = model.check_doubler(doubler)
     if problems:
         raise model.ModelError("doubler record fails: " + "; ".join(problems))
     jitter = model.stage_jitter(cell["noise_mv"] * 1e-3, cell["slope_rise_v_per_ns"] * 1e9,
                                 cell["slope_fall_v_per_ns"] * 1e9)
+    delays = model.Delays(**{name[:-2]: value for name, value in (loop or {}).items()})
     # A and B are the same drawn line, so on nominal devices they share one fit.
-    return model.Channel(first=doubler, second=doubler, cell_delay=doubler.period / 2, jitter=jitter), left
+    return model.Channel(first=doubler, second=doubler, cell_delay=doubler.period / 2, jitter=jitter,
+                         delays=delays), left
 
 
 def channel_runs(folder, header, netlist, vdd):
@@ -123,6 +149,11 @@ def channel_runs(folder, header, netlist, vdd):
     return found, seconds
 
 
+def loop_delay(delays):
+    """Time from an edge of Y to the toggle of X that ends B's pulse, less B's output width."""
+    return delays.y_to_r + delays.bin_rise + delays.doubler + delays.tb_to_x
+
+
 def block_lines(chosen, cell, left):
     doubler = chosen.first
     return [
@@ -134,6 +165,8 @@ def block_lines(chosen, cell, left):
         f"periodic_period_ps = {doubler.period * 1e12:.1f}",
         f"periodic_rms_ps = {doubler.periodic_rms() * 1e12:.2f}",
         f"fit_residual_ps = {left * 1e12:.2f}",
+        f"doubler_delay_ps = {chosen.delays.doubler * 1e12:.1f}",
+        f"loop_delay_ps = {loop_delay(chosen.delays) * 1e12:.1f}",
         "jitter_stage_ps is an estimate, the output noise of a stage held at its switching point over the "
         "slope of its edge, because ngspice has no periodic noise analysis and its devices are silent in transient",
     ]
@@ -142,7 +175,7 @@ def block_lines(chosen, cell, left):
 def model_lines(chosen, folder):
     """Precision, linearity and the correlation of A's and B's errors, with the 256-phase transfer."""
     pair, single = model.precision(chosen, TRIALS)
-    quiet = model.Channel(chosen.first, chosen.second, chosen.cell_delay, 0.0)
+    quiet = dataclasses.replace(chosen, jitter=0.0)
     pair_quiet, _ = model.precision(quiet, TRIALS)
     _, _, dnl, inl = model.transfer(chosen)
     centres = (np.arange(FULL) + 0.5) / FULL
@@ -166,32 +199,32 @@ def model_lines(chosen, folder):
 def agreement_lines(chosen, stops, folder):
     """Each stop's code from the transistors and from the model, and the agreement of their rms errors.
 
-    Returns the lines and the offset that the model's codes were given.
+    Returns the lines and the mean difference of the transistors' codes from the model's.
     """
     phases = [stop["phase"] for stop in stops]
     measured = [stop["code"] for stop in stops]
     predicted = [model.convert(chosen, phase) for phase in phases]
-    offset = model.code_offset([item.code for item in predicted], measured)
-    shifted = [(item.code + offset) % FULL for item in predicted]
-    measured_errors, model_errors = errors(measured, phases), errors(shifted, phases)
+    codes = [item.code for item in predicted]
+    measured_errors, model_errors = errors(measured, phases), errors(codes, phases)
 
     lines = []
     with open(folder / "model_stops.csv", "w", newline="") as table:
         writer = csv.writer(table)
         writer.writerow(["stop", "phase", "transistor_code", "model_code", "transistor_error_lsb", "model_error_lsb"])
         for index, stop in enumerate(stops):
-            writer.writerow([index, f"{stop['phase']:.5f}", measured[index], shifted[index],
+            writer.writerow([index, f"{stop['phase']:.5f}", measured[index], codes[index],
                              f"{measured_errors[index]:.4f}", f"{model_errors[index]:.4f}"])
             lines += [f"stop{index}_phase = {stop['phase']:.5f}",
                       f"stop{index}_code = {measured[index]}",
-                      f"stop{index}_code_model = {shifted[index]}",
+                      f"stop{index}_code_model = {codes[index]}",
                       f"stop{index}_error_lsb = {measured_errors[index]:.3f}",
                       f"stop{index}_error_model_lsb = {model_errors[index]:.3f}",
                       f"stop{index} counts {' '.join(map(str, stop['counts']))}, "
                       f"model {' '.join(map(str, predicted[index].counts))}"]
 
+    offset = model.code_offset(codes, measured)
     measured_rms, model_rms = model.rms(measured_errors), model.rms(model_errors)
-    lines += [f"code_offset_lsb = {offset}",
+    lines += [f"code_offset_lsb = {offset:.2f}",
               f"rms_error_lsb = {measured_rms:.3f}",
               f"rms_error_model_lsb = {model_rms:.3f}",
               f"agreement = {model.agreement(model_rms, measured_rms):.3f}"]
@@ -202,8 +235,8 @@ def save_parameters(chosen, cell, folder, code_offset=None):
     doubler = chosen.first
     data = {"gain": doubler.gain, "offset_s": doubler.offset, "period_s": doubler.period,
             "cosines_s": list(doubler.cosines), "sines_s": list(doubler.sines),
-            "cell_delay_s": chosen.cell_delay, "jitter_s": chosen.jitter, "noise_cell": cell,
-            "code_offset_lsb": code_offset}
+            "cell_delay_s": chosen.cell_delay, "jitter_s": chosen.jitter,
+            "delays_s": dataclasses.asdict(chosen.delays), "noise_cell": cell, "code_offset_lsb": code_offset}
     (folder / "model_parameters.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
@@ -213,7 +246,9 @@ def load_parameters(path):
         data = json.loads(Path(path).read_text())
         doubler = model.Doubler(data["gain"], data["offset_s"], data["period_s"], tuple(data["cosines_s"]),
                                 tuple(data["sines_s"]))
-        return model.Channel(doubler, doubler, data["cell_delay_s"], data["jitter_s"]), data["code_offset_lsb"]
+        delays = model.Delays(**data["delays_s"])
+        return (model.Channel(doubler, doubler, data["cell_delay_s"], data["jitter_s"], delays),
+                data["code_offset_lsb"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise model.ModelError(f"{path}: {error}") from None
 
@@ -221,19 +256,16 @@ def load_parameters(path):
 def compare_sweep(parameters_path, out):
     """The model's code at each stop of a make sweep record beside the recorded one.
 
-    The model's codes take the offset that the model bench gave them against its own four stops,
-    and each side's errors take one offset over the 32 stops, as make sweep's figure does.
+    Each side's errors take one offset over the 32 stops, as make sweep's figure does.
     """
-    chosen, offset = load_parameters(parameters_path)
-    if offset is None:
-        raise model.ModelError(f"{parameters_path} has no code offset, so it is not from the model bench")
+    chosen, _ = load_parameters(parameters_path)
     stops, good, problems = sweep.read_sweep(out)
     if problems or len(stops) != len(sweep.GROUPS) * channel.STOPS:
         raise model.ModelError("the sweep record is incomplete: " + "; ".join(text for _, text in problems))
 
     phases = [stop.phase for stop in stops]
     recorded = [stop.code for stop in stops]
-    predicted = [(code + offset) % FULL for code in model.codes(chosen, phases)]
+    predicted = model.codes(chosen, phases)
     recorded_errors, model_errors = errors(recorded, phases), errors(predicted, phases)
     lines = []
     for stop, code, recorded_error, model_error in zip(stops, predicted, recorded_errors, model_errors):
@@ -241,9 +273,11 @@ def compare_sweep(parameters_path, out):
                      f"difference {int(wrap(code - stop.code)):+d}, error {recorded_error:+.3f} LSB, "
                      f"model {model_error:+.3f} LSB")
     differences = [wrap(code - stop.code) for code, stop in zip(predicted, stops)]
+    apart = [wrap(m - r) for m, r in zip(model_errors, recorded_errors)]
     lines += [f"good_conversions = {good}",
               f"largest_difference_lsb = {max(abs(value) for value in differences):.0f}",
               f"mean_difference_lsb = {np.mean(differences):.3f}",
+              f"largest_error_difference_lsb = {max(abs(value) for value in apart):.3f}",
               f"fine_code_error_lsb = {max(abs(value) for value in recorded_errors):.3f}",
               f"fine_code_error_model_lsb = {max(abs(value) for value in model_errors):.3f}",
               f"rms_error_lsb = {model.rms(recorded_errors):.3f}",
@@ -266,8 +300,8 @@ def main(argv=None):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    cell, record, seconds = block_runs(folder, header, netlist)
-    chosen, left = parameters(cell, record)
+    cell, loop, record, seconds = block_runs(folder, header, netlist)
+    chosen, left = parameters(cell, record, loop)
     lines = block_lines(chosen, cell, left) + model_lines(chosen, folder)
     offset = None
     if not arguments.blocks:

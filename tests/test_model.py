@@ -68,6 +68,24 @@ def test_conversion_by_hand():
     assert np.allclose(result.residues[:4], [3.5e-9, 3e-9, 4e-9, 7e-9])
 
 
+def test_loop_delay_by_hand():
+    # 1 ns from TB's fall to X: residues 3.5, 7, 5, 4, 6, 7, 5 and 4 ns, and every code 17 LSB higher
+    delays = model.Delays(tb_to_x=1e-9)
+    result = model.convert(model.Channel(IDEAL, IDEAL, TAU, delays=delays), 0.3)
+    assert result.counts == [3, 4, 3, 3, 4, 4, 3, 3]
+    assert result.code == 195
+    assert np.allclose(result.residues[:4], [3.5e-9, 7e-9, 5e-9, 4e-9])
+
+
+def test_gate_delays_move_the_widths():
+    # AIN 0.1 ns narrower than R, and BIN from R's fall 0.1 ns later: A doubles 3.4 ns, B gets 3.3 ns
+    delays = model.Delays(x_to_r=0.05e-9, ain_rise=0.1e-9, y_to_r=0.05e-9, bin_rise=0.1e-9)
+    wavy = model.Doubler(2.0, 0.0, 1.0, (1e-12,), (0.0,))
+    result = model.convert(model.Channel(wavy, wavy, TAU, cycles=1, delays=delays), 0.3)
+    assert result.residues[0] == pytest.approx(3.4e-9)
+    assert result.errors_second[0] == pytest.approx(1e-12 * math.cos(2 * math.pi * 3.3e-9))
+
+
 def test_ideal_doubler_quantizes_only():
     phases = (np.arange(64) + 0.37) / 64
     errors = model.phase_errors(model.Channel(IDEAL, IDEAL, TAU), phases)
@@ -150,6 +168,7 @@ def test_agreement_in_both_orders():
 def test_code_offset_wraps():
     assert model.code_offset([250, 5], [2, 13]) == 8
     assert model.code_offset([2, 13], [250, 5]) == -8
+    assert model.code_offset([10, 20], [11, 23]) == 2
 
 
 def test_stage_jitter():
@@ -187,7 +206,7 @@ def test_missing_or_garbled_noise_log_fails(text):
 
 def test_parameters_round_trip(tmp_path):
     doubler = model.Doubler(2.001, -0.46e-9, 0.502e-9, (5e-12, -4e-12), (7e-12, 1e-12))
-    chosen = model.Channel(doubler, doubler, 0.251e-9, 1.4e-12)
+    chosen = model.Channel(doubler, doubler, 0.251e-9, 1.4e-12, model.Delays(tb_to_x=0.32e-9, doubler=0.74e-9))
     model_bench.save_parameters(chosen, {"noise_mv": 4.8}, tmp_path, code_offset=37)
     assert model_bench.load_parameters(tmp_path / "model_parameters.json") == (chosen, 37)
 
@@ -231,9 +250,24 @@ def test_incomplete_sweep_fails(tmp_path):
         model_bench.compare_sweep(tmp_path / "model_parameters.json", out)
 
 
-def test_sweep_needs_the_benchs_offset(tmp_path):
-    from test_sweep import sweep_folder
+def test_doubler_delay_is_the_mean():
+    text = "delay1 = 3.0e-10\ndelay2 = 5.0e-10\ndelay3 = 4.0e-10\n"
+    assert model_bench.doubler_delay(text, "log") == pytest.approx(4e-10)
 
-    model_bench.save_parameters(model.Channel(IDEAL, IDEAL, TAU), {}, tmp_path)
-    with pytest.raises(model.ModelError, match="offset"):
-        model_bench.compare_sweep(tmp_path / "model_parameters.json", sweep_folder(tmp_path / "sweep"))
+
+@pytest.mark.parametrize("text", [
+    "delay1 = 3.0e-10\ndelay3 = 4.0e-10\ndelay4 = 4.0e-10\n",
+    "delay1 = 3.0e-10\ndelay2 = -5.0e-10\ndelay3 = 4.0e-10\n",
+    "delay1 = 3.0e-10\ndelay2 = 5.0e-1x\ndelay3 = 4.0e-10\n",
+    "",
+])
+def test_missing_or_garbled_doubler_delays_fail(text):
+    with pytest.raises(model.ModelError):
+        model_bench.doubler_delay(text, "log")
+
+
+def test_loop_figures_named_after_the_delays():
+    assert "tb_to_x_s" in model_bench.LOOP_FIGURES
+    assert "doubler_s" not in model_bench.LOOP_FIGURES
+    with pytest.raises(model.ModelError):
+        model_bench.read_figures("clock_s = 1e-10\n", model_bench.LOOP_FIGURES, "log")
