@@ -1,4 +1,4 @@
-* hemistep delay cell noise: one forward stage at its switching point, and a chain for its edges
+* hemistep delay cell noise and edges
 .include ../cells/hs_delay_cell.spice
 
 VDD vdd 0 {vdd}

@@ -1,4 +1,4 @@
-* hemistep loop delays: clock receiver, pulse former and synchronizer through one cycle
+* hemistep loop delays of the clock receiver, pulse former and synchronizer
 .include ../cells/hs_clock_rx.spice
 .include ../cells/hs_pulse_former.spice
 .include ../cells/hs_sync.spice

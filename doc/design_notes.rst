@@ -1322,3 +1322,77 @@ The first CI run with the powerup bench (commit 6cbe4fc) failed its two quiet ro
 takes a figure of 1.8 mV against a 100 mV limit for one printed without its prefix. The bench now
 lists both figures in ``as_printed``. The ``signoff sim`` runs before it had been read only for the
 first row, and that CI run stopped before the drawn line's configuration.
+
+Model of errors and noise
+-------------------------
+
+``hemistep/model.py`` runs the channel's cycle equations. A stop toggles X, and Y follows at the
+first rising CKG edge at least half a period later. In each cycle AIN (R gated) is doubled by A to
+G w + o + e(w), where e is the line's periodic error of period 2 tau in its first two harmonics, BIN
+runs from the fall of R until A's pulse ends and is doubled by B the same way, and the fall of TB
+toggles X again. Every edge carries the delay of the gate that makes it and each doubler its delay
+from IN to OUT, and each doubling collects the jitter of the cells that its front crosses. The
+counts and the code then follow as in the logic.
+
+The model bench (``hemistep.model_bench``) takes every parameter at tt from block runs of its own:
+
+- ``benches/delay_cell_noise.sp`` holds one schematic delay cell at its switching point for
+  ``.noise``, and times a chain of six for tau and the slopes of the edges,
+- ``benches/loop_delays.sp`` takes one cycle through the clock receiver, the pulse former and the
+  synchronizer, loaded as in the channel, for the gates' delays,
+- the doubler deck on the extracted line gives gain, offset, periodic error and the delay from IN
+  to OUT.
+
+It then converts the channel bench's four stop phases on the transistors (plain runs, the logic in
+d_cosim) and compares. A and B are the same drawn line, so one fit serves both, and the correlation
+of their errors follows from B's input, which is A's output less the residue and the gates' delays.
+The model_blocks bench is the same without the channel runs. It holds the project's own DNL row,
+which the planted ``fault_model`` fails.
+
+Periodic error searched in seconds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fit took the period from scipy's bounded search in seconds, whose absolute tolerance of
+1e-5 stopped it at once. A synthetic record of known period 0.5 ns came back as 0.4996 ns with its
+first cosine 7 % low. The search now runs in units of the period's guess, and the pytest case with
+known gain, offset and harmonics holds each within 0.3 ps.
+
+The schematic cell with the extracted line's 2.04 fF of node wiring gives tau = 283 ps at tt, while
+the fit of the extracted line's doubler record puts the period at 503 ps (tau = 251 ps), and the line
+span of 13.1 ns over 50 cells gives 262 ps. At every corner the best period lay at 0.95 to 0.96 of
+twice the span over 50 cells (doubler records of the CI run of commit 9318ca1, fitted by hand), with
+two harmonics leaving 1.0 to 2.4 ps rms against 5.1 to 9.3 ps for the line fit alone. The model
+takes tau from the fit, and the schematic cell's tau only as the centre of a search 30 % wide.
+
+Model without the loop's delays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model doubled the residue Y - X and started B at the edge of Y, with no gate delays. Its
+codes came within 1 LSB of the transistors' after one offset of 34 LSB, but its counts differed in
+most cycles (stop 1 at tt: 3 2 3 4 3 2 3 2 against 4 4 4 4 4 3 3 4), and its fine-code rms error read
+0.795 LSB against the transistors' 0.434, an agreement of 0.721 (``signoff sim`` of the model bench
+on commit dcee9a6). A doubler's output rises 0.74 ns after its input, and an edge of Y reaches the
+next toggle of X 1.25 ns later than B's output width, so the model's residues fell on other parts of
+the periodic error. The loop_delays deck and a delay measure in the doubler deck now give those
+delays from block runs, and the model's counts and codes agree with the transistors' as listed in
+the datasheet.
+
+A slip that only the model sees
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the data NMOS at 0.24 um in place of 0.5 um, in the schematic and the layout script alike, a
+stage falls much faster than it rises. On the doubler bench at tt the gain read 2.0013, the residual
+10.7 ps and the span 9.79 ns, so every doubler row still passes. In the model the periodic error
+grows from 7.1 to 10.0 ps rms and the worst DNL from 0.44 to 2.31 LSB (``signoff sim`` of
+model_blocks at tt on a patched copy of commit bde8f49). That is the planted ``fault_model``, aimed at
+the own row ``model_dnl`` of at most 1 LSB.
+
+Jitter as an estimate
+~~~~~~~~~~~~~~~~~~~~~
+
+A stage held at its switching point has its highest gain there, and its output noise from 1 kHz to
+100 GHz reads 4.83 mV rms at tt. Over the edge's slope of about 3.3 V/ns that is 1.47 ps a cell
+crossing, and the model adds it in quadrature over the cells that a front crosses out and back.
+Most of that noise lies below the bandwidth that a 70 ps edge follows, so we take it as an upper
+estimate. The pair's precision reads FIGURE ps with it and FIGURE ps without it (CI run of commit
+FIGURE).

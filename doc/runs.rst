@@ -74,8 +74,7 @@ Stop-time sweep
 ``make sweep`` (``sweeps/sweep.toml``) converts 32 stops at tt, in stop groups 1 to 8 of four stops
 each. The stops step through the period by the golden ratio as in the channel bench, whose own four
 stops are group 0. ``signoff sim`` runs the sweep bench once for each group, a group a core, and
-each group's four stops are four ngspice runs one after another. The run below was made before
-that, with two groups at a time and each group's stops side by side. The logic runs in d_cosim only,
+each group's four stops are four ngspice runs one after another. The logic runs in d_cosim only,
 because the energy is not judged here. The fine-code error that a group prints, and that the row
 ``fine_code_sweep`` judges at each group, has that group's own offset removed.
 
@@ -100,10 +99,14 @@ A group whose run failed, or a stop with no code or phase in its group's log, ma
 name the failed groups and exit non-zero, and no figure is printed then. ``make sweep`` fails in that
 case too.
 
-``make sweep`` ran on 2026-12-21 on the extracted 50-cell line of commit 2e1851b, two groups at a
-time on 8 cores, in 41 minutes of wall time. All 32 stops converted, with codes that agree with
-their raw counts, and the largest error after one common offset is 1.643 LSB (group 1, stop 3),
-against the 3 LSB of the stretch row ``fine_code_sweep``. The errors of the 32 stops, in LSB:
+``make sweep`` ran on 2026-12-21 on commit 9318ca1, on the extracted 50-cell line with the routed
+logic's pins, the 1.6/3.2 um CKG driver and the channel run's 100 ps step cap, eight groups at a
+time on 8 cores shared with other runs, in 42 minutes of wall time and 196 CPU minutes. All 32
+stops converted, with codes that agree with their raw counts, and the largest error after one
+common offset is 1.489 LSB (group 8, stop 0), against the 3 LSB of the stretch row
+``fine_code_sweep``. Each group's own offset gives 0.699 to 1.259 LSB, which is what ``signoff sim``
+prints for the row at each group, and a stop took 308 to 434 s of CPU time. The errors of the 32
+stops, in LSB:
 
 .. list-table::
    :header-rows: 1
@@ -114,48 +117,264 @@ against the 3 LSB of the stretch row ``fine_code_sweep``. The errors of the 32 s
      - Stop 2
      - Stop 3
    * - 1
-     - -0.060
-     - -0.001
-     - -0.575
-     - +1.643
+     - -0.454
+     - -0.556
+     - -0.123
+     - +1.096
    * - 2
-     - -0.233
-     - -0.174
-     - -0.707
-     - +0.511
+     - +0.286
+     - +0.253
+     - -1.255
+     - -0.037
    * - 3
-     - +0.657
-     - -0.291
-     - -0.840
-     - -0.626
+     - +1.110
+     - +0.175
+     - -0.387
+     - -1.174
    * - 4
-     - -0.408
-     - +0.531
-     - +0.028
-     - +0.241
+     - +0.044
+     - +0.960
+     - -0.519
+     - -0.306
    * - 5
-     - -0.540
-     - -0.629
-     - -0.109
-     - -0.891
+     - +0.912
+     - +0.033
+     - +0.344
+     - -0.438
    * - 6
-     - +1.327
-     - +0.203
-     - -0.241
-     - -0.023
+     - +0.780
+     - -0.184
+     - +0.211
+     - -0.570
    * - 7
-     - +0.195
-     - +0.247
-     - +0.627
-     - -1.155
+     - +0.648
+     - +0.700
+     - +0.079
+     - -0.703
    * - 8
-     - +0.058
-     - +1.033
-     - -0.505
-     - +0.708
+     - -1.489
+     - +0.457
+     - -0.053
+     - +0.160
 
-Each group's own offset gives 0.433 to 1.391 LSB, which is what ``signoff sim`` prints for the row
-at each group. A stop took 450 to 646 s of CPU time with two groups sharing the machine.
+The run before it, on commit 2e1851b before the logic was routed, read at most 1.643 LSB.
+
+The sweep against the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m hemistep.model_bench --sweep PARAMETERS build/sweep`` converts each stop of the sweep in
+the model, at the phase that the sweep measured, and sets the model's code beside the recorded one.
+PARAMETERS is the ``model_parameters.json`` that the model bench writes. The comparison below takes
+the model of a ``signoff sim`` run of the model bench at tt on commit bde8f49, on the same circuit as
+the sweep, and was made on 2026-12-21.
+
+Every model code lies 1 or 2 LSB above the recorded one (1.34 LSB on average), an offset that the
+cycle equations do not carry and that Start and Stop cancel. With each side's own offset removed
+over the 32 stops, the errors differ by at most 0.656 LSB. The largest error is 1.046 LSB in the
+model against 1.489 LSB recorded, and the rms error 0.538 LSB against 0.651 LSB, an agreement of
+0.225 on the model row's terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group, stop
+     - Phase
+     - Code, transistors
+     - Code, model
+     - Error, transistors (LSB)
+     - Error, model (LSB)
+   * - 1, 0
+     - 0.55908
+     - 122
+     - 123
+     - -0.454
+     - -0.798
+   * - 1, 1
+     - 0.17587
+     - 220
+     - 221
+     - -0.556
+     - -0.900
+   * - 1, 2
+     - 0.79475
+     - 62
+     - 64
+     - -0.123
+     - +0.534
+   * - 1, 3
+     - 0.41279
+     - 161
+     - 162
+     - +1.096
+     - +0.752
+   * - 2, 0
+     - 0.03072
+     - 2
+     - 3
+     - +0.286
+     - -0.058
+   * - 2, 1
+     - 0.64778
+     - 100
+     - 101
+     - +0.253
+     - -0.091
+   * - 2, 2
+     - 0.26689
+     - 196
+     - 198
+     - -1.255
+     - -0.599
+   * - 2, 3
+     - 0.88493
+     - 39
+     - 41
+     - -0.037
+     - +0.620
+   * - 3, 0
+     - 0.50269
+     - 138
+     - 139
+     - +1.110
+     - +0.766
+   * - 3, 1
+     - 0.12013
+     - 235
+     - 236
+     - +0.175
+     - -0.169
+   * - 3, 2
+     - 0.73903
+     - 76
+     - 78
+     - -0.387
+     - +0.269
+   * - 3, 3
+     - 0.35705
+     - 173
+     - 175
+     - -1.174
+     - -0.518
+   * - 4, 0
+     - 0.97509
+     - 16
+     - 17
+     - +0.044
+     - -0.299
+   * - 4, 1
+     - 0.59195
+     - 115
+     - 116
+     - +0.960
+     - +0.617
+   * - 4, 2
+     - 0.21117
+     - 211
+     - 213
+     - -0.519
+     - +0.137
+   * - 4, 3
+     - 0.82919
+     - 53
+     - 55
+     - -0.306
+     - +0.350
+   * - 5, 0
+     - 0.44723
+     - 152
+     - 153
+     - +0.912
+     - +0.568
+   * - 5, 1
+     - 0.06489
+     - 249
+     - 250
+     - +0.033
+     - -0.311
+   * - 5, 2
+     - 0.68329
+     - 91
+     - 92
+     - +0.344
+     - -0.000
+   * - 5, 3
+     - 0.30133
+     - 188
+     - 190
+     - -0.438
+     - +0.218
+   * - 6, 0
+     - 0.91937
+     - 31
+     - 32
+     - +0.780
+     - +0.436
+   * - 6, 1
+     - 0.53670
+     - 128
+     - 130
+     - -0.184
+     - +0.473
+   * - 6, 2
+     - 0.15543
+     - 226
+     - 227
+     - +0.211
+     - -0.132
+   * - 6, 3
+     - 0.77347
+     - 67
+     - 68
+     - -0.570
+     - -0.914
+   * - 7, 0
+     - 0.39151
+     - 166
+     - 167
+     - +0.648
+     - +0.304
+   * - 7, 1
+     - 0.00890
+     - 8
+     - 9
+     - +0.700
+     - +0.356
+   * - 7, 2
+     - 0.62757
+     - 105
+     - 106
+     - +0.079
+     - -0.265
+   * - 7, 3
+     - 0.24561
+     - 202
+     - 203
+     - -0.703
+     - -1.046
+   * - 8, 0
+     - 0.86363
+     - 43
+     - 45
+     - -1.489
+     - -0.833
+   * - 8, 1
+     - 0.48061
+     - 143
+     - 144
+     - +0.457
+     - +0.114
+   * - 8, 2
+     - 0.09971
+     - 240
+     - 241
+     - -0.053
+     - -0.397
+   * - 8, 3
+     - 0.71773
+     - 82
+     - 84
+     - +0.160
+     - +0.816
 
 Crossed corners
 ---------------

@@ -99,13 +99,13 @@ def pwl(points, high):
     return " ".join(words)
 
 
-def deck(run, folder, header, netlist):
+def deck(run, folder, header, netlist, tail=TAIL):
     gates = []
     for start, width in run.gates:
         gates += [(start, 1), (start + width, 0)]
 
     body = DECK.read_text().replace("$ROOT", str(ROOT)).replace("$RUN", str(folder)).replace("$TSTOP", f"{run.end:.6g}")
-    body = body.replace("$TAIL", f"{TAIL * PERIOD:.6g}")
+    body = body.replace("$TAIL", f"{tail * PERIOD:.6g}")
     body = re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {(DECK.parent / match[1]).resolve()}", body)
 
     lines = [f"* hemistep channel, stop {run.index}", f".include {header}", f".include {netlist}",

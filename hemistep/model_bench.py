@@ -1,4 +1,4 @@
-"""Model bench: noise of one delay cell, the doubler sweep and the channel's four stops, then the model."""
+"""The model bench, which fits the model to block runs and holds it against the channel."""
 
 import argparse
 import dataclasses
@@ -17,7 +17,7 @@ import numpy as np
 from . import channel, logic_power, model, sweep
 from .cycle import PERIOD, code_of
 from .doubler_fit import read_record
-from .fine_code import FULL, errors, ideal_code, wrap
+from .fine_code import FULL, errors, ideal_code, stop_phase, wrap
 
 ROOT = Path(__file__).resolve().parent.parent
 NOISE_DECK = ROOT / "benches" / "delay_cell_noise.sp"
@@ -28,6 +28,8 @@ LOOP_FIGURES = tuple(f"{name}_s" for name in model.Delays.__dataclass_fields__ i
 LINE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", re.M)
 DELAY = re.compile(r"^\s*delay(\d+)\s*=\s*(\S+)", re.M)
 TRIALS = 4000
+# The last RAW_VALID pulse rises with DONE and is read half a period later.
+TAIL = 2
 
 
 def read_figures(text, names, source):
@@ -122,7 +124,10 @@ def parameters(cell, record, loop=None):
 
 
 def channel_runs(folder, header, netlist, vdd):
-    """The channel bench's four stops, one plain conversion each, with the logic in d_cosim."""
+    """The channel bench's four stops, one plain conversion each, with the logic in d_cosim.
+
+    Only the code and the counts are read, so a run ends TAIL periods after DONE.
+    """
     if not channel.LIBRARY.is_file():
         raise ValueError(f"{channel.LIBRARY} is missing: make logic builds it")
     logic_power.netlist_ready()
@@ -131,22 +136,32 @@ def channel_runs(folder, header, netlist, vdd):
     for index, phase in enumerate(channel.phases(0)):
         stop = channel.stop_after(channel.ENABLE, phase)
         run = channel.Plan(index, stop, [(channel.ENABLE, 1)], [(stop, 1e-9)],
-                           stop + (channel.LONGEST + channel.TAIL + 1) * PERIOD)
+                           stop + (channel.LONGEST + TAIL + 1) * PERIOD)
         place = folder / f"stop{index}"
         place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(channel.deck(run, place, header, netlist))
+        (place / "run.sp").write_text(channel.deck(run, place, header, netlist, tail=TAIL))
         _, spent = simulate(place)
         seconds += spent
-
-        result = channel.judge(channel.read_table(place / "channel.txt"), run, vdd)
-        mine = [item for item in result["conversions"] if item[0] > result["stop"]]
-        if result["code"] is None or len(mine) != 1:
-            raise RuntimeError(f"stop {index}: {len(mine)} conversions after the stop, not one")
-        _, code, counts = mine[0]
-        if code != code_of(counts):
-            raise RuntimeError(f"stop {index}: code {code} disagrees with its raw counts {counts}")
-        found.append({"phase": result["phase"], "code": code, "counts": counts})
+        found.append(conversion(channel.read_table(place / "channel.txt"), run, vdd))
     return found, seconds
+
+
+def conversion(table, run, vdd):
+    """Phase, code and counts of a plain run's one conversion, which must agree with each other."""
+    level = vdd / 2
+    times = table["time"]
+    stops = [edge for edge in channel.crossings(times, table["v(stop)"], level)
+             if abs(edge - run.stop - channel.COMPARATOR_DELAY) < 1e-9]
+    clock = channel.crossings(times, table["v(clk)"], level)
+    if len(stops) != 1 or not len(clock):
+        raise RuntimeError(f"stop {run.index}: {len(stops)} STOP edges near the planned stop")
+    mine = [item for item in channel.conversions(table, level) if item[0] > stops[0]]
+    if len(mine) != 1:
+        raise RuntimeError(f"stop {run.index}: {len(mine)} conversions after the stop, not one")
+    _, code, counts = mine[0]
+    if code != code_of(counts):
+        raise RuntimeError(f"stop {run.index}: code {code} disagrees with its raw counts {counts}")
+    return {"phase": stop_phase(stops[0], clock[0], PERIOD), "code": code, "counts": counts}
 
 
 def loop_delay(delays):

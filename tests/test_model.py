@@ -271,3 +271,43 @@ def test_loop_figures_named_after_the_delays():
     assert "doubler_s" not in model_bench.LOOP_FIGURES
     with pytest.raises(model.ModelError):
         model_bench.read_figures("clock_s = 1e-10\n", model_bench.LOOP_FIGURES, "log")
+
+
+# the model bench's plain channel runs
+
+def plain_run(index=2):
+    from hemistep import channel
+
+    phase = channel.phases(0)[index]
+    stop = channel.stop_after(channel.ENABLE, phase)
+    return channel.Plan(index, stop, [(channel.ENABLE, 1)], [(stop, 1e-9)], stop + 54 * 5e-9)
+
+
+def test_plain_run_read():
+    from test_channel import synthetic
+
+    run = plain_run()
+    counts = [3, 4, 3, 4, 4, 3, 3, 3]
+    table, _ = synthetic(run.stop + 0.15e-9, counts, 183)
+    found = model_bench.conversion(table, run, 1.2)
+    assert found["code"] == 183 and found["counts"] == counts
+    assert found["phase"] == pytest.approx((run.stop + 0.15e-9 - 1e-9) / 5e-9 % 1, abs=1e-3)
+
+
+def test_plain_run_with_a_wrong_code_fails():
+    from test_channel import synthetic
+
+    run = plain_run()
+    table, _ = synthetic(run.stop + 0.15e-9, [3, 4, 3, 4, 4, 3, 3, 3], 184)
+    with pytest.raises(RuntimeError, match="disagrees"):
+        model_bench.conversion(table, run, 1.2)
+
+
+def test_plain_run_with_no_conversion_fails():
+    from test_channel import synthetic
+
+    run = plain_run()
+    table, _ = synthetic(run.stop + 0.15e-9, [3, 4, 3, 4, 4, 3, 3, 3], 183)
+    table["v(done)"][:] = 0
+    with pytest.raises(RuntimeError, match="0 conversions"):
+        model_bench.conversion(table, run, 1.2)

@@ -100,7 +100,7 @@ The first fifteen rows are locked, the second one in the drawn line's own config
 passed DRC and LVS in that run and signed off. The other rows are the project's own. The port-delay
 rows hold the channel to the input delays that `flow/constraint.sdc` gives the logic. The doubler
 pair row is the short bench that the planted delay-cell fault is aimed at, and the power-up rows are
-described under Known limitations, with a fourth row that checks that the bench starts with CKG and
+described under Known limitations in the datasheet, with a fourth row that checks that the bench starts with CKG and
 RSTB high. The corners
 are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C,
 and 105 C for the disabled current), with worst-case passives at ss and best-case at ff. All three
@@ -136,95 +136,7 @@ fs were run on the extracted line with the routed logic (commits 43d3cc2 and a22
 channel's 50 ps step cap of that time, and every stop converted. The sweep and the other crossed
 benches were last run before the logic was routed.
 
-## Changes from the 0.35 um original
-
-| Change | Reason |
-|---|---|
-| `sg13_lv` devices at 1.2 V in place of 0.35 um CMOS at 3.3 V | the sensor's process |
-| 200 MHz reference, 8 bits of 5 ns | a 19.5 ps LSB, close to the original 20 ps |
-| 50 bidirectional stages of two tristate inverters, enables at the rails | the drawn line holds 8.76 ns at ff_cold, and rail-side enables cut the error of period 2 tau from 22 to 4.6 ps rms at ss_hot |
-| slow stages, with long data devices and every width three quarters of the first cell's | a doubling takes about 30 % less energy, because fewer cells load DIR and each carries less current |
-| devices laid across the row, each data gate contacted at the edge of its own node | a line node carries 2 fF of wiring and never crosses a cell, which keeps the gain sigma under its row on the extracted line |
-| DIR and DIRB shorted together when the front turns round, before their drivers take over | the reversal's nets cross mid-rail together, which cut the gain sigma at ss_hot from 0.51 % to 0.25 % and the doubling's fixed energy by a sixth |
-| eight doubling cycles, the ninth residue never doubled | a ninth doubling would toggle X a tenth time and start a conversion with no stop |
-| STOP taken by an accept flip-flop clocked by STOP | a second avalanche or a STOP already high at arming can't disturb a conversion |
-| EN sampled on the falling edge of the CLK pin ahead of the clock gate | only whole clock pulses reach the channel, for any EN phase |
-| synchronizer of two single-phase-latch flip-flops with a clear and keepers | nothing inside switches while X is steady, no node floats while the clock is gated off, and the first stage regenerates |
-| STOP gated by the retimed enable ahead of the accept flip-flop | a disabled channel does not switch on avalanches, and a STOP held high across a re-arm makes no edge |
-| logic clocked by need, behind latch clock gates | the first logic, all on CKG, cost 40.7 pJ a conversion on the kit's transistors |
-| Y captured on the falling clock edge inside the logic | a clock tree in the routed logic can't put an edge of Y in the counters' setup and hold window |
-| edge count in Gray code, RAW_VALID decoded from the period and edge counts | one register fewer, and the status gate no longer opens on the second edge of Y |
-| no clock tree on CKG, the code register on two gates of at most 8 flip-flops | the routed logic has no clock buffer and no hold cell on the free-running clock or the period counter |
-| SEN held low after a re-enable until both doublers are idle | a doubler still running after a short disable can't toggle X with no stop |
-
-## Delay line layout
-
-![Left end of the drawn delay line: the dummy and the first five cells](doc/hs_delay_line.png)
-
-`hs_delay_line` is drawn by `layout/hs_delay_line.tcl`, which `make layout` runs in Magic. It
-draws each of the eight devices once from the kit's generators, places them into `hs_delay_cell`,
-and then sets 50 cells, the far-end cell and a dummy at each end in one row, every cell in the same
-orientation. The devices lie across the row and the four stacks stand in one column, with the
-forward inverter below the VDD rail and the reverse inverter above it, turned by 180 degrees. Each
-data gate is contacted at the edge of its own node, so a line node is a single Metal1 strap at a
-cell boundary and never crosses a cell. DIR and DIRB run along the row on Metal2, far apart. The
-dummies hold A and DIR at VDD and B and DIRB at VSS, and load neither the line nor DIR and DIRB.
-The picture above shows the left end of the row (`make picture`, from the GDS of `make layout`).
-The figures below are from the CI run named under Results, on the line as Magic extracts it.
-
-| Figure | Value |
-|---|---|
-| One cell | 1.96 x 10.96 um, 21.5 um2 |
-| Whole line, 53 cells | 1189 um2 |
-| Wiring of one line node, extracted | 2.04 fF, 0.21 fF of it to each neighbouring node |
-| Wiring of DIR and DIRB, extracted | 43 fF and 45 fF, 2.5 fF between them |
-| DRC, KLayout deck of the kit | no violation |
-| LVS, Magic and netgen | 424 devices and 6 ports match |
-
-Magic extracts capacitance only, so the wires carry no resistance in any bench. The schematic of
-the line carries no wire loads, and every bench of the channel simulates the extracted line.
-
-## Logic layout
-
-`hs_logic` is placed and routed by the stock ORFS flow on the kit's cells (`make flow`, with
-`flow/config.mk` and `flow/constraint.sdc`). The flow builds no clock tree on CKG, gives no branch
-an insertion delay, and buffers no port, because every buffer on a free-running clock or a port
-toggles with it. A gated clock would get a tree only where its sinks pass the cells' fanout limit
-of 8, and none does, because the code register takes two gates. The constraints give Y and RSTB
-input delays of 0.03 to 0.6 ns after CKG rises at the logic's pin, which the channel bench
-measures at every corner, declare BUSY asynchronous, and require SEN and LAST 0.3 ns before the
-falling CKG edge, when the pulse former reads them. The flow bench times the routed netlist with
-its SPEF at the kit's slow and fast Liberty, one at a time, with a 5 % derate. The figures below
-are from the CI run named under Results.
-
-| Figure | Value |
-|---|---|
-| Cells | 152, of them 23 flip-flops, 5 clock gates, 9 buffers and 2 hold cells |
-| Wiring, all nets, from the SPEF | 408 fF |
-| CKG load at the logic's pin, typical | 18.5 fF (3.7 fF of wire) |
-| CODE settled after DONE rises, slow and fast | 0.23 ns and 0.10 ns |
-| RAW settled after RAW_VALID rises, slow and fast | 0.004 ns and 0.019 ns |
-
-## CPU time
-
-One thread per ngspice run, on this machine (8 cores), from the CI run named under Results. Where a
-deck prints no time, the wall time between its deck and its log is given. The CPU time of a run
-grows with the machine's load by up to a quarter (`doc/design_notes.rst`, CPU time of CI).
-
-| Bench | What one run simulates | Time of one run |
-|---|---|---|
-| doubler | 24 widths and the 12 ns span pulse, 344 ns | 113 to 132 s of wall time |
-| doubler_mc | one mismatch sample, 50 ns (30 samples at each corner) | 12.5 to 22 s, 17 s on average |
-| doubler_pair | the doubler_mc deck on nominal devices | 12 to 18 s |
-| channel | four stops one after another, 240 to 300 ns each, 100 ps step cap | 283 to 494 CPU seconds a stop |
-| channel, logic at tt | the routed logic from two periods before EN over each stop's run, beside the next stop | 350 to 461 CPU seconds a stop |
-| idle | 80 ns disabled, logic in reset, 20 ps steps | 314 s |
-| sync | 12 bisection runs and 61 steps of 1 ps, 7 ns each | 123 to 146 s of wall time |
-| clock_gate | 16 enable phases, 266 ns | 52 to 59 s of wall time |
-| powerup | the clock receiver from its worst power-up state, 26 ns | 5 to 7 s |
-| logic | Verilator build and 522 cases | about 13 s, mostly the build |
-| reset | Icarus compile and 34 periods from power-up through a reset | under 0.1 s |
-| flow | `make flow routed` on two threads, then the flow bench | about 75 s, and 2 s for the bench |
+## CPU time of CI
 
 The whole CI run took 39 minutes of wall time on 8 cores and 195 CPU minutes (user and system time
 of `.ci/run` and everything it started, 11,700 s), on 2026-12-21 on a clean clone of commit 25d729f
@@ -232,6 +144,12 @@ with the package installs. The channel bench takes 121 of those minutes, 26 of t
 runs, and doubler_mc 34. On 2 cores the same work would take about 98 minutes, inside CI's 120.
 `make mismatch` took 39 minutes on 8 cores and `make sweep` 41 minutes before the logic was routed.
 The layout, DRC, LVS and extraction of the line take under 20 s.
+
+## Datasheet
+
+`doc/datasheet.rst` gives the rest: the blocks, every change from the 0.35 um original with its reason,
+the energy and current breakdown, precision and linearity from the model, the layouts of the line and
+the logic, the area, the CPU time of each bench and the known limitations.
 
 ## Building and testing
 
@@ -283,39 +201,9 @@ RUN OUT --run LABEL --plot doubler`.
 | `flow/` | the logic's ORFS configuration, its constraints and the clock-tree hooks |
 | `layout/` | the delay line's Magic script and the script that draws its picture |
 | `benches/` | ngspice decks, the logic's Verilator bench and the SPAD front-end bench model |
-| `hemistep/` | measurement scripts: doubler fit, fine-code figures, channel runs, clock-gate pulses, the logic bench, the netlist converters, the flow bench, the logic's energy and the datasheet plots |
+| `hemistep/` | measurement scripts: doubler fit, fine-code figures, channel runs, clock-gate pulses, the logic bench, the netlist converters, the flow bench, the logic's energy, the model of errors and noise with its bench, and the datasheet plots |
 | `tests/` | pytest tests of the measurement scripts, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | configurations of the runs outside CI (`make mismatch`, `make crossed`, `make sweep`) |
-| `doc/` | design review table, design notes and the runs outside CI |
+| `doc/` | datasheet and its plots, design review table, design notes and the runs outside CI |
 | `mk/` | make fragments that build the logic library, the synthesized and routed netlists and the layout |
-
-## Known limitations
-
-- After power-up each delay line settles through fronts that can take two passes of the line
-  (41.5 ns at ss_hot), and BUSY keeps SEN low until they have died out. EN must come after that for
-  the first stop to be converted 3 periods later.
-- The clock receiver's EN flip-flop has no reset, so it can come up enabled, with RSTB released, and
-  pass one CKG pulse until the first falling CLK edge. The powerup bench starts from that state with
-  the CLK pin high. The pulse ends 0.09 to 0.22 ns after that edge and RSTB falls 0.26 to 0.65 ns
-  after it at the four corners, and neither moves again while EN stays low (CI run named under
-  Results). If the pulse rises during the supply ramp, the logic can take it as one clock edge out
-  of reset, so its outputs, DONE and RAW_VALID among them, can hold any value until RSTB falls. The
-  reset test shows every output defined 1 ns after RSTB falls, whatever the registers held.
-- Counted to re-arming on the routed logic, the energy row is missed (see Results), and the logic
-  takes about 22 pJ against its 17.5 pJ budget.
-- The flow's SPEF is extracted with the kit's one set of RC rules, at nominal wiring, and the flow
-  bench times the slow and the fast corner on it.
-- The output delays of SEN and LAST in `flow/constraint.sdc` follow from where the pulse former reads
-  them, while CKG is low, and no bench measures the channel's setup on them.
-- At the crossed corners sf, 1.08 V, 105 C, fs, 1.08 V, 105 C and fs, 1.08 V, -40 C the doubler's
-  residual is 17.0, 18.9 and 23.5 ps on the extracted line, over the 15 ps of the project's own row
-  (`doc/runs.rst`).
-- The stage budgets of 2 % fall-edge sigma(tau)/tau at ss_cold and 12 fF on a line node were last
-  measured on the first cut (2.3 % and 12.4 fF), not on the drawn cell.
-- The four stop phases of a run read a 3 % high loop gain as only 1.6 LSB, so that case is a listed
-  miss of the tests.
-- A code's last LSB follows the simulator's time points, because the last counts carry the first
-  residue amplified 64 and 128 times. Runs that differ only in EN's time or in the step cap read
-  codes 1 LSB apart on some stops (`doc/design_notes.rst`, Time step cap of the channel and logic
-  runs).
