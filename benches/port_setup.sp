@@ -21,7 +21,7 @@ Xenbuf en en_src vdd 0 sg13g2_buf_1
 
 * stop through the SPAD comparator's two kit inverters
 * A source stands in for the anode, because the avalanche model switches on a threshold and
-* moved STOP by up to 20 ps from run to run with the time points.
+* moved STOP by about 20 ps from run to run with the time points.
 Vanode anode 0 PWL(0 0 1n 0)
 Xcomp1 stopb anode vdd 0 sg13g2_inv_1
 Xcomp2 stop stopb vdd 0 sg13g2_inv_2

@@ -922,6 +922,87 @@ Synthesis was set to map for area and placement not to be timing driven, since t
 a grid of our own on Metal1 and Metal4 shrank the die from 97 to 61 um but left the wiring at 403 fF
 and added two hold cells, and the platform's grid stayed.
 
+Setup of SEN and LAST at the pulse former
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow requires SEN and LAST settled 0.3 ns before the falling CKG edge. The port_setup bench
+(``benches/port_setup.sp``) finds how late each of them can reach the pulse former and the
+synchronizer, both from their schematics. The clock receiver makes CKG and RSTB, SEN and LAST come
+through the ``buf_1`` cells of the channel bench, TA and TB through ``buf_2`` cells, and STOP
+through the SPAD comparator's two inverters, fed from a source in place of the anode. The doublers'
+input stages load AIN and BIN, and the routed logic's pins and the channel's wire estimates load the
+other nets. Each port is stepped in whole picoseconds by a bisection of ten steps. The figure is the
+arrival of the latest step that passes, taken at the pulse former's pin in ns after the falling CKG
+edge, both at half the supply. A negative figure means that the port must come before the edge, so
+both rows ask for at least -0.3 ns.
+
+For LAST, the hold must be set before the ninth residue reaches AIN. The pulse former counts no
+edges, and its second edge of Y leaves it in the state that the eighth edge does (accept and toggle
+flip-flops set, X and Y low), so the bench runs two cycles. TB then falls 4 ns after that edge of Y.
+A residue lasts at least half a period, so a doubled one ends about 5 ns after its edge, and the
+4 ns leave a nanosecond for the doublers' offsets. A step passes when AIN stays below half the
+supply to the end of the run. LAST can come about 2 ns after the falling edge, because the hold's
+set pulse lasts while CKG is low, and LAST only has to come before the fall of TB reaches R.
+
+For SEN, a stop reaches STOP 50 ps after the falling edge. A step passes when X, Y and AIN stay low
+until the stop, each of them then rises once, X rises within 20 ps (about one LSB) of its delay from
+STOP with SEN early, and Y rises within 1 ns after the second rising CKG edge. A late SEN first
+delays X, because the accept flip-flop leaves its reset just as STOP clocks it, and later loses the
+stop altogether. The figures below are from ``signoff sim`` runs of the bench on commit 10d1fc3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Latest LAST after the falling edge (ns)
+     - 1.926
+     - 2.186
+     - 2.194
+     - 1.777
+   * - Latest SEN after the falling edge (ns)
+     - -0.151
+     - -0.296
+     - -0.313, missed
+     - -0.079
+   * - Fall of TB after the second edge of Y (ns)
+     - 4.000
+     - 4.000
+     - 4.001
+     - 4.000
+   * - STOP after the falling edge in the SEN runs (ps)
+     - 48.5
+     - 47.8
+     - 50.2
+     - 49.8
+   * - Delay from STOP to X with SEN early (ps)
+     - 429
+     - 679
+     - 685
+     - 282
+   * - CPU time of the bench (s)
+     - 159
+     - 149
+     - 189
+     - 203
+
+The SEN row is missed at ss_cold by 13 ps and met at ss_hot by 4 ps. With SEN 0.300 ns before the
+edge at ss_cold, a run with a 10 ps time step put X 22 ps late (ngspice by hand on commit 10d1fc3),
+so the miss does not come from the bench's time step. With SEN 0.292 ns before the edge the stop was
+still taken, with X 30 ps late, and with SEN 0.219 ns before it the stop was lost. The flow times
+SEN against the same 0.3 ns, and its worst setup slack at slow was 0.758 ns in the CI run named in
+``README.md``, so the routed logic's SEN comes at least 1.06 ns before the falling edge. The miss is
+against the margin that the constraint promises and not against today's logic.
+
+The bench runs with trtol = 1. At the default of 7 the delay from STOP to X read 484 ps at tt
+against 423 ps in a run with a 10 ps step, and trtol = 1 gave 428 ps for less CPU time than a 20 ps
+step. The SPAD model switches its avalanche current at a threshold of GATE, which moved STOP by
+about 20 ps from run to run, so the bench drives the comparator directly. A bench run is 23
+transients of 9.5 to 27 ns, and each ngspice iteration over its 420 PSP devices costs about 3 ms.
+
 Channel benches and CPU time
 ----------------------------
 
