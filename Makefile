@@ -7,7 +7,7 @@ SETUPS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: help all channel sim test pytest signoff mismatch sweep crossed clean
+.PHONY: help all channel sim test pytest signoff mismatch sweep crossed setup clean
 
 help:
 	@echo "make help         this list"
@@ -20,6 +20,7 @@ help:
 	@echo "make mismatch     the channel at tt on eight fixed-seed mismatch samples (not in CI)"
 	@echo "make sweep        the channel at tt over 32 stop times, one offset over all (not in CI)"
 	@echo "make crossed      each block's shortest bench at the crossed corners (not in CI)"
+	@echo "make setup        the latest SEN and LAST that the pulse former takes, at the four corners (not in CI)"
 	@echo "make logic        the logic's d_cosim library"
 	@echo "make lint         Verilator's lint of the RTL"
 	@echo "make netlist      the logic synthesized by Yosys alone, as SPICE, for quick replays"
@@ -66,6 +67,10 @@ sweep: logic layout routed
 
 crossed: logic layout routed
 	$(SIGNOFF) sim sweeps/crossed.toml doubler sync clock_gate idle channel --out $(BUILD)/crossed
+
+# about 12 CPU minutes over the four corners, more than CI's budget leaves
+setup: logic layout routed
+	$(SIGNOFF) sim sweeps/setup.toml port_setup --out $(BUILD)/setup
 
 clean:
 	rm -rf $(BUILD)

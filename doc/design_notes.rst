@@ -926,7 +926,8 @@ Setup of SEN and LAST at the pulse former
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The flow requires SEN and LAST settled 0.3 ns before the falling CKG edge. The port_setup bench
-(``benches/port_setup.sp``) finds how late each of them can reach the pulse former and the
+(``benches/port_setup.sp``, run by ``make setup`` outside CI with its rows in ``sweeps/setup.toml``,
+because its 12 CPU minutes over the four corners do not fit CI's budget) finds how late each of them can reach the pulse former and the
 synchronizer, both from their schematics. The clock receiver makes CKG and RSTB, SEN and LAST come
 through the ``buf_1`` cells of the channel bench, TA and TB through ``buf_2`` cells, and STOP
 through the SPAD comparator's two inverters, fed from a source in place of the anode. The doublers'
