@@ -83,13 +83,15 @@ while count lt 12
 end
 echo "switch-over between dx = $&lo and $&hi ps"
 
-* sweep +-30 ps around it
+* sweep +-15 ps around it
 * Settling is judged at the first stage's output, which the rising-edge stage samples half a
 * period after the edge. Y itself only moves at that rising edge, so it is timed from there.
+* The slowest settling comes at the last captured step and Y's latest 9 to 15 ps before it at
+* every corner, and a later X leaves the first stage at its rail, so 15 ps either side is enough.
 let worst = 0
 let worst_y = 0
-let step = -30
-while step le 30
+let step = -15
+while step le 15
   let d = lo + step
   alterparam dx = $&d
   reset
