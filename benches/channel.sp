@@ -58,6 +58,8 @@ Xld13 ld13 code7 vddb 0 sg13g2_inv_1
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdda)
 * A 100 ps step cap moved a code by at most 1 LSB on three stops, as much as moving EN by 20 ns
 * does, and saves about a sixth of the CPU time against 50 ps.
+* KLU takes the same time points as the default solver in about a tenth less CPU time.
+.options klu
 .tran 20p {tstop} 0 100p uic
 
 * The run ends TAIL periods after DONE (hemistep.channel.run_end), which covers the re-arm, the armed

@@ -30,4 +30,5 @@ COUT out vss 5f
 .meas tran gain param='(wout_long-wout_short)/(win_long-win_short)'
 
 .save v(in) v(out)
-.tran 50p 50n
+* The long pulse's output falls 46.7 ns in at ss_cold, the latest of the four corners.
+.tran 50p 48n

@@ -48,6 +48,8 @@ Xld13 ld13 code7 vddb 0 sg13g2_inv_1
 * logic's leakage. The currents are therefore averaged over 60 to 80 ns and 40 to 60 ns, each
 * four clock periods and one stop, and the two totals must agree to show that they had settled.
 .save i(vdda) i(vddl)
+* KLU, as in the channel bench, for about an eighth less CPU time
+.options klu
 .tran 20p 80n 0 20p
 .meas tran channel_avg avg i(vdda) from=60n to=80n
 .meas tran logic_avg avg i(vddl) from=60n to=80n

@@ -32,6 +32,8 @@ Xld13 ld13 code6 vddo 0 sg13g2_inv_1
 Xld14 ld14 code7 vddo 0 sg13g2_inv_1
 
 .save v(sen) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vddl)
+* KLU, as in the channel run
+.options klu
 .tran 20p $TSTOP 0 50p uic
 
 .control

@@ -27,7 +27,7 @@ CLOCK_START = 1e-9
 ENABLE = CLOCK_START + 7.3 * PERIOD
 COMPARATOR_DELAY = 0.15e-9
 LONGEST = 45
-TAIL = 8
+TAIL = 6.5
 COLUMNS = ["time", "v(clk)", "v(en)", "v(stop)", "v(ckg)", "v(rstb)", "v(y)", "v(busy)", "v(sen)", "v(done)", "v(rv)",
            "v(raw0)", "v(raw1)", "v(raw2)"] + [f"v(code{bit})" for bit in range(8)] + ["i(vdda)"]
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"

@@ -17,7 +17,7 @@ REPLAYED = {"ckg": "v(ckg)", "rstb": "v(rstb)", "y": "v(y)", "busy": "v(busy)"}
 COLUMNS = ["time", "v(sen)", "v(done)"] + [f"v(code{bit})" for bit in range(8)] + ["i(vddl)"]
 # A replayed edge stays within 30 mV of the channel's, under 3 ps on a 100 ps edge.
 TOLERANCE = 15e-3
-ARMED_PERIODS = 4
+ARMED_PERIODS = 3
 DONE_SLIP = PERIOD / 2
 
 
@@ -135,9 +135,9 @@ def rearmed(table, done, vdd):
 def armed_window(table, done, vdd):
     """Start and end of the armed periods that follow a conversion.
 
-    SEN falls with DONE and rises again two periods later. The window is the four whole periods of
+    SEN falls with DONE and rises again two periods later. The window is the three whole periods of
     CKG from the first rising CKG edge after that, so it holds no edge of SEN. A channel run ends
-    eight periods after DONE, which leaves five such periods in every run.
+    6.5 periods after DONE, half a period after the window's last edge.
     """
     sen = rearmed(table, done, vdd)
     clock = rising(table["time"], table["v(ckg)"], vdd / 2)

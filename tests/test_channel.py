@@ -6,7 +6,7 @@ import pytest
 from hemistep.channel import (COLUMNS, LONGEST, TAIL, Plan, add_logic, crossings, deck, energy_lines, figures,
                               judge, phases, plan, port_delays, pwl, read_table, run_end, simulate)
 from hemistep.cycle import PERIOD, code_of
-from hemistep.logic_power import COLUMNS as LOGIC_COLUMNS, replay_start
+from hemistep.logic_power import ARMED_PERIODS, COLUMNS as LOGIC_COLUMNS, replay_start
 
 VDD = 1.2
 
@@ -187,7 +187,7 @@ def test_armed_energy_is_per_period_after_sen_returns():
     # SEN rises two periods after DONE, and the window starts on the next CKG edge
     sen = done + 2 * PERIOD
     assert start == pytest.approx(1e-9 + PERIOD * np.ceil((sen - 1e-9) / PERIOD), abs=0.05e-9)
-    assert end - start == pytest.approx(4 * PERIOD, abs=0.05e-9)
+    assert end - start == pytest.approx(ARMED_PERIODS * PERIOD, abs=0.05e-9)
     # 0.25 mA at 1.2 V for one 5 ns period
     assert result["armed_pj"] == pytest.approx(1.5, rel=0.01)
     # 1 mA to DONE, then 0.25 mA for the two periods until SEN rises
@@ -209,7 +209,7 @@ def test_a_record_with_no_rearming_fails():
 
 def test_armed_window_needs_enough_periods():
     run, table, done, _ = converted()
-    short = {name: values[table["time"] < done + 6 * PERIOD] for name, values in table.items()}
+    short = {name: values[table["time"] < done + 5 * PERIOD] for name, values in table.items()}
     with pytest.raises(ValueError):
         judge(short, run, VDD)
 

@@ -110,7 +110,7 @@ def test_armed_window_starts_after_sen():
              "v(sen)": np.where(times > 41e-9, 1.2, 0.0)}
     start, end = armed_window(table, 30e-9, 1.2)
     assert start == pytest.approx(45e-9, abs=20e-12)
-    assert end == pytest.approx(65e-9, abs=20e-12)
+    assert end == pytest.approx(45e-9 + logic_power.ARMED_PERIODS * 5e-9, abs=20e-12)
 
 
 def test_logic_table_must_be_whole(tmp_path):
