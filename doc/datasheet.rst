@@ -1,7 +1,7 @@
 hemistep-interpolator
 =====================
 
-.. |ci| replace:: CI run of commit 9318ca1
+.. |ci| replace:: CI run of commit 0556127
 
 hemistep is the fine-time interpolator of one channel of a SPAD direct time-of-flight line sensor on
 IHP SG13G2 (``sg13_lv`` devices at 1.2 V). It measures the time from a stop edge to the next edge of
@@ -40,10 +40,10 @@ simulated on the schematic, on the delay line extracted from its layout, or in t
      - at most 45 periods, 34 on the longest of the four stops
      - extracted line
    * - Single-shot precision, Start and Stop pair
-     - 22.9 ps rms (stretch limit 30 ps)
+     - 22.1 ps rms (stretch limit 30 ps)
      - model
    * - DNL and INL over 256 codes
-     - 0.44 and 1.06 LSB
+     - 0.44 and 0.98 LSB
      - model
 
 Ports
@@ -315,14 +315,21 @@ All figures are from the |ci|.
    * - Model against transistors, fine-code rms error
      - at most 1
      - model and extracted line
-     - 0.30
+     - 0.256
      -
      -
      -
    * - Single-shot precision of a pair (stretch)
      - at most 30 ps
      - model
-     - 22.9
+     - 22.09
+     -
+     -
+     -
+   * - Worst DNL over 256 codes (own row)
+     - at most 1 LSB
+     - model
+     - 0.438
      -
      -
      -
@@ -343,8 +350,14 @@ All figures are from the |ci|.
 
 The logic's bench, reset test and flow pass (no failed check, no unknown output after reset, no
 routing violation, setup slack 0.758 ns at slow and hold slack 0.039 ns at fast with a 5 % derate).
-The project's own rows on port delays, power-up and the model's DNL are listed with their figures in
-the README.
+The project's own rows on port delays and power-up are listed with their figures in the README.
+
+Runs outside CI, recorded in ``doc/runs.rst``, cover what CI's corners and stops leave out. On eight
+fixed-seed mismatch samples at tt (``make mismatch``, commit a227862) every stop converted, with a
+worst fine-code error of 2.313 LSB. Over the 32 stops of ``make sweep`` (commit 9318ca1) the worst
+error after one common offset is 1.489 LSB, against the 3 LSB of the stretch row. At the crossed
+corners with sf and fs, 1.08 V, every stop converted (fine-code error at most 2.138 LSB), but the
+doubler's residual exceeds 15 ps at three of them (Known limitations).
 
 Energy and current
 ------------------
@@ -386,15 +399,18 @@ changes by 0.47 % between the last two 20 ns windows of the idle bench.
 Precision and linearity from the model
 --------------------------------------
 
-``hemistep/model.py`` runs the cycle equations of the channel. Each residue r is doubled by A to
-G r + o + e(r), where e is the line's periodic error of period 2 tau with its first two harmonics,
-B takes the rest of A's pulse after the edge of Y and doubles it the same way, and Y follows the end
-of TB at the first rising clock edge at least half a period later. The counts and the code follow
-as in the channel. A and B are the same drawn line, so their errors come from one fit and are
-correlated through B's input, which is A's output less the residue. Over the 256 phases the two
-errors correlate by 0.73 in every cycle.
+``hemistep/model.py`` runs the cycle equations of the channel. A stop toggles X, and Y follows at
+the first rising CKG edge at least half a period later. In each cycle A doubles AIN (R gated) to
+G w + o + e(w), where e is the line's periodic error of period 2 tau in its first two harmonics, B
+doubles BIN, which runs from the fall of R until A's pulse ends, in the same way, and the fall of TB
+toggles X again. Every edge carries the delay of the gate that makes it and each doubler its delay
+from IN to OUT, and each doubling collects the jitter of the cells that its front crosses, out and
+back. The counts and the code follow as in the logic. A and B are the same drawn line, so one fit
+serves both, and their errors are correlated through B's input, which is A's output less the
+residue and the gates' delays.
 
-The model bench takes its parameters at tt from three runs of its own:
+The model bench takes every parameter at tt from block runs of its own, and the figures below are
+from its run in the |ci|:
 
 .. list-table::
    :header-rows: 1
@@ -402,14 +418,20 @@ The model bench takes its parameters at tt from three runs of its own:
    * - Parameter
      - Value at tt
      - From
-   * - Gain, offset
+   * - Doubler gain and offset
      - 2.0019, -0.468 ns
      - doubler sweep, 24 widths, extracted line
    * - Periodic error, period and rms
-     - 502.6 ps, 7.10 ps (2.23 ps rms left after the fit)
+     - 503.0 ps, 7.10 ps (2.23 ps rms left after the fit)
      - doubler sweep, extracted line
-   * - Cell delay tau, schematic cell with 2.04 fF of wiring
-     - 282.8 ps (the line's fit gives 251 ps)
+   * - Doubler delay from IN to OUT
+     - 742 ps
+     - doubler sweep, extracted line
+   * - Edge of Y to the toggle of X, beyond B's output width
+     - 1250 ps
+     - loop_delays deck and the doubler's delay, schematic gates
+   * - Cell delay tau of the schematic cell with 2.04 fF of wiring
+     - 282.8 ps, the centre of the period's search
      - delay cell chain, schematic
    * - Output noise of a stage at its switching point, 1 kHz to 100 GHz
      - 4.83 mV rms
@@ -421,8 +443,7 @@ The model bench takes its parameters at tt from three runs of its own:
 The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the stage is held at its switching point, where its gain and its noise are highest,
 and the noise is divided by the slope of a real edge. We expect it to overstate the jitter, because
-most of that noise lies below the bandwidth that a 70 ps edge can follow. A doubling of width w
-crosses w / tau cells each way and collects sqrt(2 w / tau) times the jitter of one crossing.
+most of that noise lies below the bandwidth that a 70 ps edge can follow.
 
 .. list-table::
    :header-rows: 1
@@ -430,35 +451,66 @@ crosses w / tau cells each way and collects sqrt(2 w / tau) times the jitter of 
    * - Figure
      - Value at tt
    * - Single-shot precision of a Start and Stop pair, 4000 random pairs of stop phases
-     - 22.9 ps rms
-   * - The same without jitter (quantization and periodic error)
-     - 15.9 ps rms
+     - 22.1 ps rms (stretch limit 30 ps)
+   * - The same without jitter, quantization and periodic error alone
+     - 14.0 ps rms
    * - One channel's error against the ideal, quantization included
-     - 15.9 ps rms
+     - 15.5 ps rms
    * - Worst DNL over the 256 codes, 16 phases a code
-     - 0.44 LSB, no missing code
+     - 0.44 LSB (own row, at most 1 LSB), no missing code
    * - Worst INL over the 256 codes, one offset removed
-     - 1.06 LSB
+     - 0.98 LSB
+   * - Correlation of A's and B's periodic errors over every cycle of the 256 phases
+     - -0.29
 
-The model's four codes at the channel bench's stops, beside the transistors' codes from the model
-bench's own channel runs:
+The model's codes at the channel bench's four stop phases, beside the transistors' codes from the
+model bench's own plain runs of the channel (no second STOP, no disable) in the same CI run:
 
 .. list-table::
    :header-rows: 1
 
    * - Stop
      - Phase
-     - Transistors
-     - Model
+     - Counts, transistors
+     - Counts, model
+     - Code, transistors
+     - Code, model
    * - 0
      - 0.087
+     - 3 3 3 4 4 4 3 3
+     - 3 3 3 4 4 4 4 3
      - 243
-     - 243
+     - 245
+   * - 1
+     - 0.705
+     - 4 4 4 4 4 3 3 4
+     - 4 4 4 4 4 3 3 3
+     - 86
+     - 87
+   * - 2
+     - 0.323
+     - 3 4 3 4 4 3 3 3
+     - 3 4 3 4 4 3 4 4
+     - 183
+     - 184
+   * - 3
+     - 0.941
+     - 3 3 4 3 2 3 4 3
+     - 3 3 4 3 3 4 3 4
+     - 25
+     - 26
 
-Against ``make sweep``, the model predicts the 32 stops of groups 1 to 8 as listed in
-``doc/runs.rst``.
+The model's codes lie 1.25 LSB above the transistors' on average, an offset that the cycle
+equations do not carry and that Start and Stop cancel. With each side's own offset removed, the
+fine-code rms error is 0.307 LSB in the model and 0.434 LSB on the transistors, an agreement
+of 0.256 against the row's 1.
+
+Against the 32 stops of ``make sweep`` (``doc/runs.rst``, The sweep against the model) every model
+code lies 1 or 2 LSB above the recorded one. With each side's offset removed the errors differ by
+at most 0.656 LSB, and the largest is 1.046 LSB in the model against 1.489 LSB recorded.
 
 .. image:: code_error.png
+   :alt: Code error against stop phase, model and transistors
 
 Area
 ----
@@ -561,9 +613,11 @@ are from the |ci|.
 
 CPU time of the benches
 -----------------------
-One thread per ngspice run, on this machine (8 cores), from the |ci|. Where a
-deck prints no time, the wall time between its deck and its log is given. The CPU time of a run
-grows with the machine's load by up to a quarter (``doc/design_notes.rst``, CPU time of CI).
+
+One thread per ngspice run on 8 cores, from the |ci|, during which another job of three to four
+ngspice runs shared the machine. Where a deck prints no time, the wall time between its deck and
+its log is given. The CPU time of a run grows with the machine's load by up to a quarter, and more
+where runs outnumber the cores (``doc/design_notes.rst``, CPU time of CI).
 
 .. list-table::
    :header-rows: 1
@@ -573,31 +627,38 @@ grows with the machine's load by up to a quarter (``doc/design_notes.rst``, CPU 
      - Time of one run
    * - doubler
      - 24 widths and the 12 ns span pulse, 344 ns
-     - 113 to 132 s of wall time
+     - 141 to 186 s of wall time
    * - doubler_mc
-     - one mismatch sample, 50 ns (30 samples at each corner)
-     - 12.5 to 22 s, 17 s on average
+     - one mismatch sample, 48 ns (30 samples at each corner)
+     - 17 to 35 s of wall time
    * - doubler_pair
      - the doubler_mc deck on nominal devices
-     - 12 to 18 s
+     - 22 to 27 s of wall time
    * - channel
-     - four stops one after another, 240 to 300 ns each, 100 ps step cap
-     - 283 to 494 CPU seconds a stop
+     - four stops one after another, 240 to 300 ns each, 100 ps step cap, KLU
+     - 286 to 514 CPU seconds a stop
    * - channel, logic at tt
      - the routed logic from two periods before EN over each stop's run, beside the next stop
-     - 350 to 461 CPU seconds a stop
+     - 327 to 450 CPU seconds a stop
+   * - model
+     - ``.noise`` and the edges of one delay cell, one cycle of the loop's gates, the doubler sweep,
+       and four plain channel runs at tt, then the model
+     - 11, 25, 117 and 1285 CPU seconds, about 24 CPU minutes in all
+   * - model_blocks
+     - the model bench without the channel runs
+     - 149 CPU seconds
    * - idle
-     - 80 ns disabled, logic in reset, 20 ps steps
-     - 314 s
+     - 80 ns disabled, logic in reset, 20 ps steps, KLU
+     - 340 s of wall time
    * - sync
-     - 12 bisection runs and 61 steps of 1 ps, 7 ns each
-     - 123 to 146 s of wall time
+     - 12 bisection runs and 31 steps of 1 ps, 7 ns each
+     - 81 to 123 s of wall time
    * - clock_gate
      - 16 enable phases, 266 ns
-     - 52 to 59 s of wall time
+     - 102 to 106 s of wall time
    * - powerup
      - the clock receiver from its worst power-up state, 26 ns
-     - 5 to 7 s
+     - 7 to 10 s of wall time
    * - logic
      - Verilator build and 522 cases
      - about 13 s, mostly the build
@@ -607,32 +668,34 @@ grows with the machine's load by up to a quarter (``doc/design_notes.rst``, CPU 
    * - flow
      - ``make flow routed`` on two threads, then the flow bench
      - about 75 s, and 2 s for the bench
+   * - port_setup (``make setup``, not in CI)
+     - 23 transients of 9.5 to 27 ns, bisections of SEN and LAST
+     - 149 to 203 CPU seconds a corner
 
-
-The whole CI run took 39 minutes of wall time on 8 cores and 195 CPU minutes (user and system time
-of ``.ci/run`` and everything it started, 11,700 s), on 2026-12-21 on a clean clone of commit 25d729f
-with the package installs. The channel bench takes 121 of those minutes, 26 of them in the logic's
-runs, and doubler_mc 34. On 2 cores the same work would take about 98 minutes, inside CI's 120.
-``make mismatch`` took 39 minutes on 8 cores and ``make sweep`` 41 minutes before the logic was routed.
-The layout, DRC, LVS and extraction of the line take under 20 s.
+The faults add the model_blocks bench under the planted line (154 s for the three faults together in
+that run), and the layout, DRC, LVS and extraction of the line take under 20 s.
 
 Known limitations
 -----------------
+
 - After power-up each delay line settles through fronts that can take two passes of the line
   (41.5 ns at ss_hot), and BUSY keeps SEN low until they have died out. EN must come after that for
   the first stop to be converted 3 periods later.
 - The clock receiver's EN flip-flop has no reset, so it can come up enabled, with RSTB released, and
   pass one CKG pulse until the first falling CLK edge. The powerup bench starts from that state with
   the CLK pin high. The pulse ends 0.09 to 0.22 ns after that edge and RSTB falls 0.26 to 0.65 ns
-  after it at the four corners, and neither moves again while EN stays low (|ci|). If the pulse rises during the supply ramp, the logic can take it as one clock edge out
-  of reset, so its outputs, DONE and RAW_VALID among them, can hold any value until RSTB falls. The
-  reset test shows every output defined 1 ns after RSTB falls, whatever the registers held.
-- Counted to re-arming on the routed logic, the energy row is missed (see Results at every corner), and the logic
-  takes about 22 pJ against its 17.5 pJ budget.
+  after it at the four corners, and neither moves again while EN stays low (|ci|). If the pulse
+  rises during the supply ramp, the logic can take it as one clock edge out of reset, so its
+  outputs, DONE and RAW_VALID among them, can hold any value until RSTB falls. The reset test shows
+  every output defined 1 ns after RSTB falls, whatever the registers held.
+- Counted to re-arming on the routed logic, the energy row is missed, and the logic takes about
+  22 pJ against its 17.5 pJ budget.
+- At ss_cold the pulse former needs SEN 0.313 ns before the falling CKG edge, 13 ps more than the
+  0.3 ns output delay that ``flow/constraint.sdc`` gives the logic (``make setup``, in
+  ``doc/design_notes.rst``, Setup of SEN and LAST at the pulse former). The routed logic has SEN
+  1.06 ns ahead of the edge at slow, so only the constraint's margin is short.
 - The flow's SPEF is extracted with the kit's one set of RC rules, at nominal wiring, and the flow
   bench times the slow and the fast corner on it.
-- The output delays of SEN and LAST in ``flow/constraint.sdc`` follow from where the pulse former reads
-  them, while CKG is low, and no bench measures the channel's setup on them.
 - At the crossed corners sf, 1.08 V, 105 C, fs, 1.08 V, 105 C and fs, 1.08 V, -40 C the doubler's
   residual is 17.0, 18.9 and 23.5 ps on the extracted line, over the 15 ps of the project's own row
   (``doc/runs.rst``).
@@ -644,3 +707,9 @@ Known limitations
   residue amplified 64 and 128 times. Runs that differ only in EN's time or in the step cap read
   codes 1 LSB apart on some stops (``doc/design_notes.rst``, Time step cap of the channel and logic
   runs).
+- The model's jitter is an upper estimate from ``.noise`` at a stage's switching point, and the
+  model is fitted and checked at tt only. Its codes lie 1 to 2 LSB above the transistors', an offset
+  that the cycle equations do not carry (the synchronizer's aperture among it) and that Start and
+  Stop cancel.
+- signoff's ``spec/table.md`` labels the rows "met on the schematic", although every bench that holds
+  the delay line simulates it as Magic extracts it.

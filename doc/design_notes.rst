@@ -8,7 +8,7 @@ makes Y from X on CKG, and two pulse-width doublers, each on a delay line of its
 residue to twice its width. The logic counts the periods between edges of Y and builds the code.
 Every bench that contains the delay line simulates it as Magic extracts it, and the logic runs on
 transistors as the ORFS flow routes it, with its wiring. Today's figures are those of the CI run of
-commit 25d729f in ``README.md``.
+commit 0556127 in ``README.md``.
 
 Delay line and doubler
 ----------------------
@@ -1010,8 +1010,8 @@ Channel benches and CPU time
 The channel bench (``hemistep.channel``) converts four stops at each corner, one ngspice run a stop,
 one after another. Each run's deck is ``benches/channel.sp`` with the run's EN and avalanche sources
 and its length and tail written in by the script. EN rises at 37.5 ns and each stop comes at least
-three periods later. A run ends eight periods after DONE, and at the latest 54 periods after its
-stop, with its time step capped at 100 ps. At tt the routed logic then runs on transistors over
+three periods later. A run ends 6.5 periods after DONE, and at the latest 52.5 periods after its
+stop, with its time step capped at 100 ps and KLU as its solver. At tt the routed logic then runs on transistors over
 each stop's record, driven with the channel's own CKG, RSTB, Y and BUSY replayed within 15 mV, from
 two periods before EN and with a 50 ps step cap, beside the next stop's channel run. Every bench
 takes ``method=trap reltol=1e-3`` from ``signoff/hemistep.toml`` except the clock_gate bench (Clock
@@ -1041,8 +1041,9 @@ conversion of more than about 41 periods from its stop to DONE, which N = 5 cycl
 possible, therefore left fewer than the five CKG periods after SEN returns that the armed window
 needs, and the bench raised instead of measuring. The 45-period bound in the docstring of
 ``hemistep.channel.plan`` had not been checked against the run length. A run may now last LONGEST +
-TAIL + 1 = 54 periods after its stop, and the deck takes its tail after DONE from the same
-constant. A pytest case judges a 45-period conversion in each of the four runs, cut where the deck
+TAIL + 1 periods after its stop, and the deck takes its tail after DONE from the same constant.
+TAIL was 8 periods and is now 6.5 (CPU time of CI), which still holds SEN's return two periods after
+DONE and three whole armed periods after it. A pytest case judges a 45-period conversion in each of the four runs, cut where the deck
 would end it, and the same record cut 48 periods after its stop fails.
 
 Channel runs went on without the logic library
@@ -1139,7 +1140,45 @@ The CI run of commit 25d729f took 195 CPU minutes on a clean clone, 121 of them 
 (26 in the logic's runs) and 34 in doubler_mc, in 39 minutes of wall time. Its codes at tt are those
 of the CI run of commit ea5af89, and stop 1 reads 41.61 pJ against 41.77 pJ (19.51 against 19.65 pJ
 in the channel and 22.10 against 22.12 pJ in the logic), from the step cap and the replay's
-tolerance. The model bench will need more room than the 5 minutes left.
+tolerance. That left 5 minutes for the model bench, which needs about 25.
+
+For the model's benches these were tried on commit 9318ca1, each by ``signoff sim`` side by side
+with the unchanged bench at equal load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU time
+     - Outcome
+   * - sync bench stepped 15 ps either side of its switch-over point in place of 30 ps
+     - 79 to 92 s a corner, against 123 to 146 s in the CI run of commit 25d729f
+     - settle_ps the same to the last digit at all four corners (583, 818, 1019 and 269 ps), taken
+   * - KLU in the channel run
+     - 1366 against 1488 s for the four stops at ss_hot
+     - the same four codes and fine-code error, taken, also in the logic's run and the idle bench
+   * - doubler_mc ending at 48 ns in place of 50 ns, the long pulse's output falling 46.7 ns in at ss_cold
+     - 455 against 430 s and 487 against 559 s for the 30 samples at ss_cold and tt, the machine's load moving both
+     - sigma over mean 0.3745 % at ss_cold in both, taken
+   * - a channel run ending 6.5 periods after DONE in place of 8, the armed energy over three periods in place of four
+     - about 3 % of each channel and logic run
+     - taken, and judged in the CI run that follows
+   * - the model bench's own channel runs ending 2 periods after DONE, where only the code and counts are read
+     - about an eighth of each run
+     - taken
+
+The port_setup bench, which times SEN and LAST at the pulse former, takes 2.5 to 3.4 CPU minutes a
+corner and runs outside CI (Setup of SEN and LAST at the pulse former).
+
+The CI run of commit 0556127, the first with the model's benches, took 220 CPU minutes and 46 minutes
+of wall time, with another job of three to four ngspice runs on the machine beside it. Its figures
+are those of the CI run of commit 25d729f to the last digit, energy included, so KLU, the shorter
+tail and three armed periods moved nothing. The channel bench still took 120 CPU minutes against
+121, because the runs slowed with the load by about what KLU and the tail saved, and the model bench
+added 24 and model_blocks with its fault about 5. Two more cuts failed on trial: doubler_mc with a
+200 ps step cap stopped on a time step too small in 3 of 30 samples at tt, and the logic's run with
+a 100 ps cap did not finish its record. What is left is to run a corner's four stops in one channel
+run, which pays the supply ramp, EN and the line's power-up once in place of four times.
 
 Energy
 ------
@@ -1476,5 +1515,5 @@ A stage held at its switching point has its highest gain there, and its output n
 100 GHz reads 4.83 mV rms at tt. Over the edge's slope of about 3.3 V/ns that is 1.47 ps a cell
 crossing, and the model adds it in quadrature over the cells that a front crosses out and back.
 Most of that noise lies below the bandwidth that a 70 ps edge follows, so we take it as an upper
-estimate. The pair's precision reads FIGURE ps with it and FIGURE ps without it (CI run of commit
-FIGURE).
+estimate. The pair's precision reads 22.09 ps with it and 14.04 ps without it (CI run of commit
+0556127).

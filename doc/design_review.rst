@@ -26,7 +26,7 @@ part is not built yet, the row says so and ``signoff/pending`` holds it.
        falling CKG edge after the eighth edge and cleared with SEN, then holds A's input low, so the
        ninth residue is never doubled and X toggles exactly nine times.
      - channel bench, ``good_conversions`` (a phantom DONE, or an edge of Y after DONE with no stop,
-       makes it 5), every run going on for eight periods after DONE
+       makes it 5), every run going on for 6.5 periods after DONE
    * - 2
      - Gating STOP by level lets a second avalanche toggle X back, and a STOP already high at arming
        converts to a code near 250.
@@ -213,7 +213,7 @@ part is not built yet, the row says so and ``signoff/pending`` holds it.
        after its stop, so a conversion of more than about 41 periods left too few armed periods
        for the judge and the bench raised instead of measuring.
      - moderate
-     - A run may last 54 periods after its stop and ends eight periods after DONE, both from the
+     - A run may last 52.5 periods after its stop and ends 6.5 periods after DONE, both from the
        bench's constants.
      - pytest case of a 45-period conversion in each of the four runs, channel bench
    * - D2

@@ -63,9 +63,9 @@ doublers are idle. A stop 3 periods after EN rises is converted.
 The delay line of both doublers is simulated from its drawn layout, extracted by Magic with
 capacitance only, in every bench that contains it, and the logic is simulated from its routed
 netlist with the wiring of the flow's SPEF wherever it runs on transistors or loads the channel.
-The other analog blocks are simulated from their schematics. All figures come from the CI run of
-`.ci/run` on 2026-12-21 on a clean clone of commit 25d729f with an empty HOME, with trapezoidal
-integration at reltol = 1e-3.
+The other analog blocks are simulated from their schematics, and the model's rows come from the
+model fitted to block runs. All figures come from the CI run of `.ci/run` on 2026-12-21 on a clean
+clone of commit 0556127 with an empty HOME, with trapezoidal integration at reltol = 1e-3.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -84,8 +84,10 @@ integration at reltol = 1e-3.
 | Routing violations of the logic | 0 | routed logic | 0 | | | |
 | Worst setup slack of the logic, slow and fast, 5 % derate | at least 0 ns | routed logic | 0.758 (slow) | | | |
 | Worst hold slack of the logic, slow and fast, 5 % derate | at least 0 ns | routed logic | 0.039 (fast) | | | |
+| Model against transistors, fine-code rms error, share of the allowed difference | at most 1 | model and extracted line | 0.256 | | | |
+| Single-shot precision of a Start and Stop pair (stretch) | at most 30 ps | model | 22.09 | | | |
 | Change of the disabled current over the 20 ns before | at most 1 % | extracted line, routed logic | | | | 0.47 % |
-| Latest edge of Y after CKG rises | at most 0.6 ns | extracted line | 0.109 | 0.172 | 0.172 | 0.073 |
+| Latest edge of Y after CKG rises | at most 0.6 ns | extracted line | 0.110 | 0.172 | 0.172 | 0.073 |
 | Earliest edge of Y after CKG rises | at least 0.03 ns | extracted line | 0.083 | 0.134 | 0.136 | 0.057 |
 | Latest release of RSTB after CKG rises | at most 0.6 ns | extracted line | 0.171 | 0.271 | 0.272 | 0.114 |
 | Earliest release of RSTB after CKG rises | at least 0.03 ns | extracted line | 0.171 | 0.270 | 0.271 | 0.113 |
@@ -95,55 +97,39 @@ integration at reltol = 1e-3.
 | Power-up, RSTB low after the first falling CLK edge | at most 2 ns | schematic | 0.39 | 0.63 | 0.65 | 0.26 |
 | Power-up, highest CKG over the next four periods | at most 100 mV | schematic | 1.5 | 1.5 | 1.4 | 1.8 |
 | Power-up, highest RSTB over the next four periods | at most 100 mV | schematic | 0.03 | 0.02 | 0.02 | 0.04 |
+| Worst DNL over the 256 codes | at most 1 LSB | model | 0.438 | | | |
 
-The first fifteen rows are locked, the second one in the drawn line's own configuration, which also
-passed DRC and LVS in that run and signed off. The other rows are the project's own. The port-delay
-rows hold the channel to the input delays that `flow/constraint.sdc` gives the logic. The doubler
-pair row is the short bench that the planted delay-cell fault is aimed at, and the power-up rows are
-described under Known limitations in the datasheet, with a fourth row that checks that the bench starts with CKG and
-RSTB high. The corners
-are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C,
-and 105 C for the disabled current), with worst-case passives at ss and best-case at ff. All three
-planted faults were caught in that run. The model's rows are not built yet.
+The first seventeen rows are locked, the second one in the drawn line's own configuration, which
+also passed DRC and LVS in that run and signed off. The other rows are
+the project's own. The port-delay rows hold the channel to the input delays that
+`flow/constraint.sdc` gives the logic, the doubler pair row is the short bench that the planted
+delay-cell fault is aimed at, and the model's DNL row is held on the short bench that the planted model
+fault is aimed at. The power-up rows are described under Known limitations in the datasheet, with a
+fourth row that checks that the bench starts with CKG and RSTB high. The corners are tt (1.2 V,
+27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C, and 105 C for the
+disabled current), with worst-case passives at ss and best-case at ff. All four planted faults were
+caught in that run. signoff's own table (`spec/table.md`) labels the rows "met on the schematic",
+although every bench that holds the delay line simulates it as Magic extracts it (its `cells.spice`
+says so).
 
 The energy is counted from the stop until SEN rises again and the channel is armed for the next
-stop, on the channel's supply and the logic's, over one window that ends when the later of the two
-SENs rises. The logic's pins and port wiring load the channel's nets in the channel run, and the
-logic's run on transistors is driven with those nets' own waveforms, so no charge is counted twice.
-The worst stop (stop 1, 34.5 periods from the stop to re-arming) splits as below at tt. The clocked
-analog part is the clocked_energy bench's 139 fJ a period (from a `signoff sim` run on commit
-df500c4) over stop 1's periods, and the doublings are the rest.
-
-| Part | Energy at tt |
-|---|---|
-| Channel, from the channel bench's supply | 19.51 pJ |
-| of which the clocked analog parts with the routed CKG load | about 4.8 pJ |
-| of which the doublings and the rest, by difference | about 14.7 pJ |
-| Routed logic with its wiring, on transistors | 22.10 pJ |
-| Whole channel | 41.61 pJ |
-| A period while armed and waiting for a stop, channel and logic | 0.133 pJ |
-
-The energy row is missed by 1.6 pJ after four recorded attempts (`doc/design_notes.rst`, Energy to
-re-arming on the routed logic), so it stands in `signoff/pending` with that figure. The logic takes
-22.1 pJ against the 17.5 pJ that the plan gives it. In a replay with each cell class on its own
-supply (the routed netlist of commit df500c4 over stop 1 of the channel run at tt of commit 11e21f0,
-and again without its wire capacitances), its 23 flip-flops took 9.7 pJ, its five clock gates
-5.0 pJ and the wiring 1.8 pJ of 22.1 pJ.
+stop, on the channel's supply and the logic's, and the datasheet splits it into its parts. The row
+is missed after four recorded attempts (`doc/design_notes.rst`, Energy to re-arming on the routed
+logic), so it stands in `signoff/pending` with its figure. The model's figures come from the model
+bench, which fits the model to block runs at tt and sets it against the channel's own four stops.
 Rows and aims still open, with their figures and reasons, are listed in `signoff/pending`, which CI
-prints. The runs outside CI (`make mismatch`, `make crossed`, `make sweep`) are recorded in
-`doc/runs.rst`. `make mismatch` and the idle and channel benches at the crossed corners with sf and
-fs were run on the extracted line with the routed logic (commits 43d3cc2 and a227862), with the
-channel's 50 ps step cap of that time, and every stop converted. The sweep and the other crossed
-benches were last run before the logic was routed.
+prints. The runs outside CI (`make mismatch`, `make crossed`, `make sweep`, `make setup`) are
+recorded in `doc/runs.rst` and `doc/design_notes.rst`.
 
 ## CPU time of CI
 
-The whole CI run took 39 minutes of wall time on 8 cores and 195 CPU minutes (user and system time
-of `.ci/run` and everything it started, 11,700 s), on 2026-12-21 on a clean clone of commit 25d729f
-with the package installs. The channel bench takes 121 of those minutes, 26 of them in the logic's
-runs, and doubler_mc 34. On 2 cores the same work would take about 98 minutes, inside CI's 120.
-`make mismatch` took 39 minutes on 8 cores and `make sweep` 41 minutes before the logic was routed.
-The layout, DRC, LVS and extraction of the line take under 20 s.
+The CI run of commit 0556127 took 46 minutes of wall time on 8 cores and 220 CPU minutes (user and
+system time of `.ci/run` and everything it started, 13,172 s), on 2026-12-21 on a clean clone with
+the package installs, while another job of three to four ngspice runs shared the machine. That is
+over the 200 CPU minutes that keep CI inside its 120 minutes on a 2-core machine. The channel bench
+takes 120 of those minutes, 24 of them in the logic's runs, the model bench 24, doubler_mc about 30
+and model_blocks with its fault 5. `make sweep` took 42 minutes on 8 cores (196 CPU minutes), and the
+layout, DRC, LVS and extraction of the line take under 20 s.
 
 ## Datasheet
 
@@ -186,7 +172,7 @@ A recorded channel run can be replayed through another logic netlist, for exampl
 FOLDER`, where FOLDER is a `stopN` folder of a `signoff sim` run of the channel.
 
 The datasheet plots are drawn from a sign-off build folder into `doc/` by `make plots
-RUN=build/signoff/hemistep LABEL="CI run of commit 9318ca1, tt"`. It writes `doubler.png`,
+RUN=build/signoff/hemistep LABEL="CI run of commit 0556127, tt"`. It writes `doubler.png`,
 `clock_gate.png`, `code_error.png` and the layout picture, and fails with no plot written if an
 input is missing or unreadable. Each plot carries the label and says whether it shows the schematic,
 the extracted line or the model. Single plots can be drawn anywhere with `python3 -m hemistep.plots
