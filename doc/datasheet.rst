@@ -36,8 +36,8 @@ simulated on the schematic, on the delay line extracted from its layout, or in t
    * - Disabled current at 1.32 V, 105 C
      - 3.48 uA (limit 5 uA)
      - extracted line, routed logic
-   * - Conversion, stop to DONE
-     - at most 45 periods, 34 on the longest of the four stops
+   * - Conversion, stop to re-arming
+     - at most 47 periods, 34.5 on the longest of the four stops
      - extracted line
    * - Single-shot precision, Start and Stop pair
      - 22.1 ps rms (stretch limit 30 ps)
@@ -387,13 +387,13 @@ the four stops at tt is stop 1, 34.5 periods from the stop to re-arming.
    * - A period while armed and waiting for a stop, channel and logic
      - 0.133 pJ
 
-A doubling costs 0.44 pJ and 0.079 pJ for each ns of its input (doubler bench on the drawn line).
+A doubling costs 0.439 pJ and 0.079 pJ for each ns of its input (doubler bench at tt in the |ci|).
 In a replay with each cell class on its own supply (the routed netlist of commit df500c4 over stop 1
 of the channel run at tt of commit 11e21f0), the logic's 23 flip-flops took 9.7 pJ, its five clock
 gates 5.0 pJ and its wiring 1.8 pJ of 22.1 pJ.
 
 The disabled current at ff_cold, 1.32 V, 105 C with the clock running and a stop every 20 ns is
-3.48 uA, of which the routed logic held in reset takes 2.04 uA and the analog blocks 1.44 uA. It
+3.48 uA, of which the routed logic held in reset takes 2.04 uA and the analog blocks 1.43 uA. It
 changes by 0.47 % between the last two 20 ns windows of the idle bench.
 
 Precision and linearity from the model
@@ -524,8 +524,8 @@ Area
      - 1.96 x 10.96 um, 21.5 um2
    * - One delay line, 50 cells, the far-end cell and two dummies
      - 1189 um2
-   * - Logic, cells placed by the flow
-     - 2355 um2, at 63 % utilization of its core
+   * - Logic, cells placed by the flow (its report in the |ci|)
+     - 2301 um2, at 62 % utilization of its core
    * - Logic, die of the stock flow with its default margins
      - 96.9 x 96.9 um
    * - Synchronizer, pulse former, clock receiver and the doublers' periphery
