@@ -1178,8 +1178,9 @@ tail and three armed periods moved nothing. The channel bench still took 120 CPU
 added 24 and model_blocks with its fault about 5. Two more cuts failed on trial: doubler_mc with a
 200 ps step cap stopped on a time step too small in 3 of 30 samples at tt, and the logic's run with
 a 100 ps cap did not finish its record. The CI run of commit 232628f, with the same code and two other runs beside it for part of the time,
-took 209 CPU minutes and read every figure the same. What is left is to run a corner's four stops in
-one channel run, which pays the supply ramp, EN and the line's power-up once in place of four times.
+took 209 CPU minutes, and that of commit 52eee97, alone on the machine, 194 CPU minutes in 36
+minutes of wall time, both with every figure the same. The margin is small, and what is left is to run a corner's four stops in one
+channel run, which pays the supply ramp, EN and the line's power-up once in place of four times.
 
 Energy
 ------

@@ -123,16 +123,16 @@ recorded in `doc/runs.rst` and `doc/design_notes.rst`.
 
 ## CPU time of CI
 
-The CI run of commit 232628f, which adds the datasheet to the code of commit 0556127, took 41
-minutes of wall time on 8 cores and 209 CPU minutes (user and system time of `.ci/run` and everything
-it started, 12,545 s), on 2026-12-21 on a clean clone with the package installs, while another job
-of two ngspice runs shared the machine for part of it. Its figures are those of the CI run of commit
-0556127 to the last digit. That run took 220 CPU minutes with three to four other runs beside it.
-Both are over the 200 CPU minutes that keep CI inside its 120 minutes on a 2-core machine, which
-stands in `signoff/pending`. The channel bench takes about 120 of those minutes, 24 of them in the
-logic's runs, the model bench 24, doubler_mc about 30 and model_blocks with its fault 5. `make sweep`
-took 42 minutes on 8 cores (196 CPU minutes), and the layout, DRC, LVS and extraction of the line
-take under 20 s.
+The CI run of commit 52eee97, with the code of commit 0556127 and the datasheet, took 36 minutes of
+wall time on 8 cores and 194 CPU minutes (user and system time of `.ci/run` and everything it
+started, 11,644 s), on 2026-12-21 on a clean clone with the package installs and nothing else on the
+machine. On 2 cores the same work would take about 97 minutes, inside CI's 120. Its figures are
+those of the CI run of commit 0556127 to the last digit. The same code took 209 and 220 CPU minutes
+in the runs of commits 232628f and 0556127, with two to four ngspice runs of another job beside
+them, so the margin to the 200 minutes is small and shrinks with load. The channel bench takes about
+120 of those minutes, 24 of them in the logic's runs, the model bench 24, doubler_mc about 30 and
+model_blocks with its fault 5. `make sweep` took 42 minutes on 8 cores (196 CPU minutes), and the
+layout, DRC, LVS and extraction of the line take under 20 s.
 
 ## Datasheet
 
