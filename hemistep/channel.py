@@ -149,6 +149,20 @@ def conversions(table, level):
     return found
 
 
+def planned_stop(table, run, vdd):
+    """Time and phase of the run's planned STOP edge, which must be the only one near its plan."""
+    level = vdd / 2
+    times = table["time"]
+    near = [edge for edge in crossings(times, table["v(stop)"], level)
+            if abs(edge - run.stop - COMPARATOR_DELAY) < 1e-9]
+    if len(near) != 1:
+        raise ValueError(f"run {run.index}: the planned stop at {run.stop:.4g} s has {len(near)} STOP edges near it")
+    clock = crossings(times, table["v(clk)"], level)
+    if not len(clock):
+        raise ValueError(f"run {run.index}: CLK never rises")
+    return near[0], stop_phase(near[0], clock[0], PERIOD)
+
+
 def judge(table, run, vdd):
     """Figures of one run: its conversions, the planned stop's code and phase, and its energies.
 
@@ -158,18 +172,10 @@ def judge(table, run, vdd):
     """
     level = vdd / 2
     times = table["time"]
-
-    # the planned stop
-    stops = crossings(times, table["v(stop)"], level)
-    near = [edge for edge in stops if abs(edge - run.stop - COMPARATOR_DELAY) < 1e-9]
-    if len(near) != 1:
-        raise ValueError(f"run {run.index}: the planned stop at {run.stop:.4g} s has {len(near)} STOP edges near it")
-    stop = near[0]
-
-    clock = crossings(times, table["v(clk)"], level)
+    stop, phase = planned_stop(table, run, vdd)
     every = conversions(table, level)
     mine = [item for item in every if item[0] > stop]
-    result = {"stop": stop, "phase": stop_phase(stop, clock[0], PERIOD), "conversions": every, "code": None,
+    result = {"stop": stop, "phase": phase, "conversions": every, "code": None,
               "done": None, "rearmed": None, "armed": None, "energy_pj": math.nan, "armed_pj": math.nan,
               "strays": 0}
 

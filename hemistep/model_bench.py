@@ -17,7 +17,7 @@ import numpy as np
 from . import channel, logic_power, model, sweep
 from .cycle import PERIOD, code_of
 from .doubler_fit import read_record
-from .fine_code import FULL, errors, ideal_code, stop_phase, wrap
+from .fine_code import FULL, errors, ideal_code, wrap
 
 ROOT = Path(__file__).resolve().parent.parent
 NOISE_DECK = ROOT / "benches" / "delay_cell_noise.sp"
@@ -148,20 +148,14 @@ def channel_runs(folder, header, netlist, vdd):
 
 def conversion(table, run, vdd):
     """Phase, code and counts of a plain run's one conversion, which must agree with each other."""
-    level = vdd / 2
-    times = table["time"]
-    stops = [edge for edge in channel.crossings(times, table["v(stop)"], level)
-             if abs(edge - run.stop - channel.COMPARATOR_DELAY) < 1e-9]
-    clock = channel.crossings(times, table["v(clk)"], level)
-    if len(stops) != 1 or not len(clock):
-        raise RuntimeError(f"stop {run.index}: {len(stops)} STOP edges near the planned stop")
-    mine = [item for item in channel.conversions(table, level) if item[0] > stops[0]]
+    stop, phase = channel.planned_stop(table, run, vdd)
+    mine = [item for item in channel.conversions(table, vdd / 2) if item[0] > stop]
     if len(mine) != 1:
         raise RuntimeError(f"stop {run.index}: {len(mine)} conversions after the stop, not one")
     _, code, counts = mine[0]
     if code != code_of(counts):
         raise RuntimeError(f"stop {run.index}: code {code} disagrees with its raw counts {counts}")
-    return {"phase": stop_phase(stops[0], clock[0], PERIOD), "code": code, "counts": counts}
+    return {"phase": phase, "code": code, "counts": counts}
 
 
 def loop_delay(delays):
